@@ -1,0 +1,34 @@
+CELLS := lna_input lna_gbias lna_bias lna_tank lna_follower
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+.PHONY: all function test pytest signoff plots clean
+
+all: $(NETLISTS)
+
+# xschem exits 0 even when it writes nothing, so the netlist is checked for its subcircuit.
+build/cells/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(@D) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $* written"; rm -f $@; exit 1; }
+
+function: all
+	signoff sim signoff/ilmatch.toml function --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: pytest signoff
+
+# Needs the tables of a finished signoff run.
+plots:
+	$(PYTHON) doc/plot_ac.py doc/ac_corners.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+ilmatch function bench: power-up, then a 2.44 GHz tone
+.include $ROOT/spice/ilmatch_core.spice
+.include $ROOT/spice/coils.spice
+.include $ROOT/benches/board.spice
+
+* SUPPLY AND SOURCE
+* The supply rises in 1 us and the bias starts itself. The tone is 20 mV of EMF
+* (-30 dBm available from 50 ohm), from 3 us for 25 ns.
+vsup vdd 0 pwl(0 0 1u {vdd})
+vsrc emf 0 dc 0 sin(0 20m 2.44g 3u)
+rsrc emf rf 50
+
+* TIME STEP
+* This pulse drives nothing. Its edges are breakpoints every 5 ps once the tone
+* starts, which holds the step there while the 3 us before it stay coarse.
+vtick tick 0 pulse(0 1m 3u 1p 1p 8p 20p)
+rtick tick 0 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(emf) vld#branch @m.xdut.xfollower.xmsf.msky130_fd_pr__nfet_01v8[id]
+tran 1n 3.025u 2.999u
+let vout = v(out)
+let vemf = v(emf)
+let i_m1 = i(vld)
+let i_msf = @m.xdut.xfollower.xmsf.msky130_fd_pr__nfet_01v8[id]
+wrdata tone.txt vout vemf i_m1 i_msf
+.endc
+.end

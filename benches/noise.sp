@@ -1,0 +1,29 @@
+ilmatch noise bench: noise figure at 2.44 GHz
+.include $ROOT/spice/ilmatch_core.spice
+.include $ROOT/spice/coils.spice
+.include $ROOT/benches/board.spice
+
+* The source resistor is noiseless and its 290 K noise is added in measure.py,
+* so every corner is referred to the standard temperature. An instance temp on
+* a resistor was not honoured by this ngspice. The coils stay at the corner's.
+vsup vdd 0 {vdd}
+vsrc emf 0 dc 0 ac 1
+rsrc emf rf 50 noisy=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* OPERATING POINT
+op
+let i_m1 = i(vld)
+let i_msf = @m.xdut.xfollower.xmsf.msky130_fd_pr__nfet_01v8[id]
+wrdata op.txt i_m1 i_msf
+
+* INPUT-REFERRED NOISE
+noise v(out) vsrc lin 3 2.43e9 2.45e9
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,23 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=drn}
+C {devices/iopin.sym} -200 -170 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -200 -140 0 0 {name=p3 lab=vbsk}
+C {devices/iopin.sym} -200 -110 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -200 -80 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=MSF L=0.15 W=180 nf=36 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=l1 lab=drn}
+C {devices/lab_pin.sym} 120 -130 0 1 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} 120 -100 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 120 -70 0 1 {name=l4 lab=out}
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MSK L=1 W=20 nf=20 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 80 100 0 0 {name=l5 lab=vbsk}
+C {devices/lab_pin.sym} 120 70 0 1 {name=l6 lab=out}
+C {devices/lab_pin.sym} 120 100 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 120 130 0 1 {name=l8 lab=vss}
+T {MSF 36 x 5 um: gm 16 mS at 1 mA, out near 1.0 V} 240 -160 0 0 0.2 0.2 {}
+T {MSK 20 x 1 um, L 1: 20 x the vbsk diode, gm near 2.5 mS} 240 50 0 0 0.2 0.2 {}

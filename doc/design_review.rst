@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was worked through by hand before design work, with concrete cases at the worst
+corner, real loads and parasitics. Each fault below was shown by its failing case. The plan
+carries every fix, and no limit of the specification was eased. The last column names the
+test or run that covers the finding now, and what is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The tank and the follower behind M1 were budgeted 5 to 8 times too low, and the coil
+       losses take 10 to 17 ohm of the 50 ohm match. NF came out 4.4 to 5.3 dB at ss_hot,
+       over the 4.5 dB row.
+     - serious
+     - Every noise term is budgeted by its expression. MSF has gm of at least 15 mS, MSK is
+       long, RB is at least 10 kohm, Rp is 150 ohm, and the noise deck refers the figure to a
+       290 K source.
+     - The nf row at every corner. The ss_hot noise run of the first build gave 3.82 dB.
+   * - R2
+     - Miller Cgd1 through the cascode node (110 to 150 fF) was left out of Ctot and the
+       cascode node was left out of the gain, which gave 10.8 dB at ss_hot.
+     - serious
+     - Ctot counts 1.86 Cgd1 and the gate wire, the gain carries a loss factor near 0.8, Rp
+       rises to 150 ohm, and M1 and M2 share diffusion.
+     - The gain and function rows at every corner. The model's gain_error_db is still to
+       come.
+   * - R3
+     - A core device of 1 um² at L 0.15 um gives sigma(gm1) of 7 to 13 %, a 20-sample gain
+       range of 1.5 to 2.6 dB, and fails the 3 dB spread.
+     - serious
+     - The constant-gm core uses L of at least 0.5 um and at least 15 um² per device, and a
+       PMOS mirror feeds the replica MR, a 1/12 slice of M1.
+     - gain_mismatch (20 samples, 0.77 dB range) and the gain_spread_db goal, which is still
+       open for its corner part.
+   * - R4
+     - A model current of g1 v + g3 v³ alone misses second-order mixing through Ls and the
+       follower's clipping, so the model IIP3 reads 2 to 9 dB optimistic.
+     - serious
+     - g1, g2 and g3 from M1's sweep with M1's model current through Ls, and the follower's
+       own cubic term and current limit.
+     - The iip3 and model_gain rows, with the model still to come.
+   * - R5
+     - A 50 ohm S-parameter port on out asks the follower for 17 mA, and a dead bias makes a
+       passive two-port that passes mu of at least 1.
+     - serious
+     - Bench-side DC blocks on both ports. Every amplifier bench checks I(M1) and I(MSF) and
+       prints a failing figure outside 0.5 to 2 times their design values.
+     - The stability row, the guard tests in ``tests/test_measure.py``, and the planted
+       start-up fault, which fails function_tt.
+   * - R6
+     - A start-up that never fires reads 0 % (the bias at 12 us equals the bias at 40 us),
+       and so does a start-up branch left on.
+     - moderate
+     - The figure is the worst of the settling error, the reference current against its
+       design window, and the start-up current against 1 % of the reference. A dead bias
+       prints 100.
+     - The startup row, the start-up tests in ``tests/test_measure.py``, and the planted
+       start-up fault.
+   * - R7
+     - At Qin 1.5 the gate sees 0.30 V at -10 dBm, while M1's IP3 falls to 0.27 V at -40 C,
+       and a follower at 0.5 mA clips near 0.18 V.
+     - moderate
+     - Qin is capped at 1.2, M1's IP3 is budgeted at -40 C, and MSF carries at least 0.7 mA at
+       ss_cold.
+     - The iip3 row, with the model still to come.
+   * - R8
+     - RS and the MIM move together, so wT falls to 0.77 times at ss_hot and rises to 1.34
+       times at ff_cold, and the old detuning rule allowed -7 dB of S11.
+     - moderate
+     - Qin is 1.2, Re(Zin) is budgeted at 41 to 63 ohm and the detuning rule is 1/(6 Qin).
+     - The s11 row at every corner (Re(Zin) 45.6 to 62.5 ohm, S11 -15.9 dB worst). The
+       crossing runs are still to come.
+   * - R9
+     - A function bench that runs a 12 us ramp at a picosecond step takes 5 to 10 minutes per
+       corner.
+     - moderate
+     - A 1 us ramp, a coarse step until the tone starts at 3 us, and a 25 ns tone.
+     - CI's printed wall time. The function bench takes about a second per corner.
+   * - R10
+     - M1's gate resistance is in no budget. The models have rgatemod 0 and extraction adds no
+       resistance inside a gate. 12 ohm from 5 um fingers contacted at one end would raise NF at
+       ss_hot from the plan's 4.1 dB to about 4.7 dB, and every row would still pass.
+     - serious
+     - 5 um fingers contacted at both ends, and their resistance (4.4 ohm) in the core
+       netlist, in both the noise and the match. The extracted simulation must keep it.
+     - The nf and s11 rows. At ss_hot NF reads 3.47 dB without RG, 3.82 dB with 4.4 ohm and
+       4.38 dB with 12 ohm. The extracted part waits for the layout.
+   * - R11
+     - A model with noise from the coils and M1's drain alone reads about 1 dB optimistic
+       (F 1.74 against 2.25 at tt), and no row compares its noise figure.
+     - moderate
+     - The model carries noise sources for RB, M2, RQ, MSF and MSK with coefficients from the
+       block runs, and its bench compares its noise figure with the transistors' against a
+       stated difference.
+     - The model, still to come.

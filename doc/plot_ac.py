@@ -1,0 +1,42 @@
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+RUN = "build/signoff/ilmatch/spec/ac"
+
+
+def main(output):
+    figure, (gain_axis, match_axis) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    for corner in CORNERS:
+        table = measure.read_table(os.path.join(RUN, corner, "ac.txt"),
+                                   ["frequency", "vout", "vemf", "zin"])
+        frequency = table["frequency"].real / 1e9
+        gain = 20 * np.log10(2 * np.abs(table["vout"]) / np.abs(table["vemf"]))
+        gain_axis.plot(frequency, gain, label=corner)
+        match_axis.plot(frequency, measure.s11_db(table["zin"]), label=corner)
+
+    gain_axis.axhline(11, color="black", linewidth=0.8, linestyle="--")
+    match_axis.axhline(-10, color="black", linewidth=0.8, linestyle="--")
+    for axis in (gain_axis, match_axis):
+        axis.axvspan(2.40, 2.48, color="0.9")
+        axis.grid(True, linewidth=0.3)
+    gain_axis.set_ylabel("gain 2 Vout/Vemf (dB)")
+    match_axis.set_ylabel("S11 (dB)")
+    match_axis.set_xlabel("frequency (GHz)")
+    gain_axis.legend(fontsize=8, ncol=3)
+    gain_axis.set_title("ilmatch schematic, ac bench of signoff run signoff/ilmatch.toml",
+                        fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "doc/ac_corners.png")

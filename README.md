@@ -1,0 +1,86 @@
+# ilmatch
+
+ilmatch is a 2.44 GHz low-noise amplifier for the receiver of a SKY130 wireless microcontroller.
+It is an inductively degenerated common-source cascode. Its input device M1 is biased by a
+constant-gm beta multiplier referenced to the PDK's res_high_po, so gm1, and with it the input
+resistance wT·Ls, is held as the transistors move with process, supply and temperature. The
+tank resistor RQ is built of the same res_high_po unit as the bias resistor RS, so gm1·Rp
+tracks RQ/RS. The gate, source and load coils are lumped models with Q = 10 outside the core,
+and a source follower drives the mixer's 150 fF input. The supply is 1.71 to 1.89 V, from -40
+to 85 C, on 1.8 V devices only. The circuit has no logic and is on whenever the supply is up.
+
+## Block diagram
+
+```
+ 50 ohm    Lg 9.3 nH            +------------------------- ilmatch_core --------------------------+
+ source ---- coil ---------------| rfin --Cdc--+-- RG --> M1 --> M2 (vcas) ----------+---- drn --|-- Ld 3.7 nH -- vdd
+                                |             |         |   Cex g-s                |           |
+                                |   RB from vbn          +------------------- src --|-- Ls 0.7 nH -- vss
+                                |                                                  Ct, RQ      |
+                                |   lna_bias: beta multiplier, start-up, MR, MKR                |
+                                |   lna_follower: MSF gate on drn, MSK sink from vbsk ----- out |--> mixer, 150 fF
+                                +---------------------------------------------------------------+
+```
+
+| Cell | Contents | Ports |
+|---|---|---|
+| `lna_input` | M1 (48 x 5 um, L 0.15 um), cascode M2 sharing its diffusion, Cex from gate to source | g src drn vcas vss |
+| `lna_gbias` | Cdc in series with the gate, RB from vbn, Rcas and Ccas filtering vcas, Cbn on vbn | rfin g vbn vcas vdd vss |
+| `lna_bias` | constant-gm core MB1 and 4 x MB2 with RS, PMOS mirror, replica MR (1/12 of M1), sink reference MKR, start-up branch | vbn vbsk vdd vss |
+| `lna_tank` | Ct MIM, RQ of 7 res_high_po units in parallel | drn vdd vss |
+| `lna_follower` | MSF (36 x 5 um) and the long-channel sink MSK | drn out vbsk vdd vss |
+| `ilmatch_core` | the five cells, M1's gate resistance and the estimated wire loads | vdd vss rfin src drn out |
+
+The leaf cells are xschem schematics in `cells/`. The core (`spice/ilmatch_core.spice`) and the
+coils (`spice/coils.spice`) are hand-written SPICE, and the benches are plain ngspice decks in
+`benches/`, whose figures are computed from their tables by `benches/measure.py`.
+
+## Results
+
+All figures are from the schematic (first cut, no layout), from the run
+`signoff run signoff/ilmatch.toml`. Worst means the worst of the five corners. Mismatch is 20
+fixed-seed samples at tt on the ac bench.
+
+| Row | Limit | tt | Worst (corner) | Status |
+|---|---|---|---|---|
+| function_tt, transient gain from power-up | at least 11 dB | 18.7 dB | | met |
+| function, every corner | at least 11 dB | 18.7 dB | 16.6 dB (ss_cold) | met |
+| gain at 2.44 GHz | at least 11 dB | 18.7 dB | 16.6 dB (ss_cold) | met |
+| gain over mismatch | at least 11 dB | | 18.5 dB (sample 8) | met |
+| gain spread over corners and mismatch | at most 3 dB | | 3.30 dB | missed, pending |
+| S11, 2.40 to 2.48 GHz | at most -10 dB | -23.9 dB | -15.9 dB (ff_cold) | met |
+| noise figure at 2.44 GHz | at most 4.5 dB | 2.88 dB | 3.82 dB (ss_hot) | met |
+| bias settling 2 us after a 10 us ramp | at most 5 % | under 0.001 % | under 0.001 % | met |
+| stability, least mu from 0.1 to 20 GHz | at least 1 | 1.43 | 1.34 (ss_cold) | met |
+| power at typical | at most 10 mW | 6.00 mW | | met |
+| IIP3 (model) | at least -10 dBm | | | model not built |
+| model against transistors | at most 1 dB | | | model not built |
+
+![Gain and S11 at the five corners](doc/ac_corners.png)
+
+The plot is made by `doc/plot_ac.py` (`make plots`) from the ac tables of that run.
+
+Stretch rows: S11 at most -15 dB is met at every corner (-15.9 dB worst), and NF at most 3.5 dB
+is missed at ss_hot (3.82 dB). Every open item is listed in `signoff/pending`, which CI prints.
+
+## Commands
+
+The main job, the whole circuit at the typical corner from power-up with a 2.44 GHz tone:
+
+    make function
+
+The tests, pytest on the measurement code and then `signoff run` on each configuration in
+`signoff/`:
+
+    make test
+
+CI runs `.ci/run`, which installs pytest and matplotlib in a virtual environment under
+`build/`, builds the netlists and calls `make test`.
+
+## Tools
+
+- `signoff`, the sign-off command of this machine, which simulates every bench at the five
+  corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is
+  signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+- ngspice 45, xschem and the sky130A PDK under `$PDK_ROOT`.
+- Python 3 with NumPy, and pytest for the tests.
