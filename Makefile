@@ -4,9 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all function test pytest signoff plots clean
+.PHONY: all function schematics test pytest signoff plots clean
 
-all: $(NETLISTS)
+all: $(NETLISTS) build/cells/lna_bias.sch
 
 # xschem exits 0 even when it writes nothing, so the netlist is checked for its subcircuit.
 build/cells/%.spice: cells/%.sch
@@ -14,6 +14,14 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(@D) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $* written"; rm -f $@; exit 1; }
+
+# lna_bias.sch is typed out by its script, and signoff holds the committed copy to this one.
+build/cells/lna_bias.sch: cells/lna_bias.py
+	@mkdir -p $(@D)
+	$(PYTHON) $< > $@
+
+schematics:
+	$(PYTHON) cells/lna_bias.py > cells/lna_bias.sch
 
 function: all
 	signoff sim signoff/ilmatch.toml function --corner tt

@@ -65,13 +65,20 @@ def guard_failures(currents):
     """Names of the guarded currents outside 0.5 to 2 times their design value."""
     failures = []
     for name, design in DESIGN_CURRENT.items():
-        ratio = abs(float(np.mean(currents[name]))) / design
+        ratio = float(np.mean(currents[name])) / design
         if not GUARD_RANGE[0] <= ratio <= GUARD_RANGE[1]:
             failures.append(f"{name} at {ratio:.2f} x design")
     return failures
 
 
 # FIGURES
+
+def at_f0(frequency, values):
+    """Value at 2.44 GHz, interpolated inside the swept range only."""
+    if not frequency[0] <= F0 <= frequency[-1]:
+        raise TableError(f"2.44 GHz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.interp(F0, frequency, values))
+
 
 def tone_amplitude(time, signal, frequency, periods):
     """Amplitude at one frequency over the last whole periods of a sampled waveform.
@@ -162,8 +169,8 @@ def bench_ac(folder):
         return {"gain_db": FAILED["gain_db"], "s11_db": FAILED["s11_db"]}, failures
     table = read_table(os.path.join(folder, "ac.txt"), ["frequency", "vout", "vemf", "zin"])
     frequency = table["frequency"].real
-    out = np.interp(F0, frequency, np.abs(table["vout"]))
-    emf = np.interp(F0, frequency, np.abs(table["vemf"]))
+    out = at_f0(frequency, np.abs(table["vout"]))
+    emf = at_f0(frequency, np.abs(table["vemf"]))
     band = (frequency >= 2.40e9 * (1 - 1e-9)) & (frequency <= 2.48e9 * (1 + 1e-9))
     if np.count_nonzero(band) < 2:
         raise TableError("ac.txt: fewer than two points from 2.40 to 2.48 GHz")
@@ -176,7 +183,7 @@ def bench_noise(folder):
     if failures:
         return {"nf_db": FAILED["nf_db"]}, failures
     table = read_table(os.path.join(folder, "noise.txt"), ["frequency", "inoise_spectrum"])
-    density = np.interp(F0, table["frequency"].real, table["inoise_spectrum"].real)
+    density = at_f0(table["frequency"].real, table["inoise_spectrum"].real)
     return {"nf_db": noise_figure_db(density)}, []
 
 

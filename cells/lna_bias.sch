@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by lna_bias.py beside this file. Change the script, then run make schematics.} 100 -760 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 100 -600 0 0 {name=p1 lab=vbn}
 C {devices/iopin.sym} 100 -560 0 0 {name=p2 lab=vbsk}
 C {devices/iopin.sym} 100 -520 0 0 {name=p3 lab=vdd}

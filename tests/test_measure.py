@@ -71,6 +71,19 @@ def test_noise_figure_of_an_added_noise_equal_to_the_source():
     assert measure.noise_figure_db(0.0) == 0.0
 
 
+def test_noise_bench_reads_the_density_at_f0(tmp_path):
+    folder = bench_folder(tmp_path, op="op_good.txt", noise="noise_around_f0.txt")
+    figures, failures = measure.bench_noise(folder)
+    assert failures == []
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
+
+
+def test_noise_sweep_that_misses_f0_is_an_error(tmp_path):
+    folder = bench_folder(tmp_path, op="op_good.txt", noise="noise_below_f0.txt")
+    with pytest.raises(measure.TableError):
+        measure.bench_noise(folder)
+
+
 @pytest.mark.parametrize("case", ["ac_worst_low.txt", "ac_worst_high.txt"])
 def test_ac_takes_the_worst_s11_inside_the_band_only(tmp_path, case):
     folder = bench_folder(tmp_path, op="op_good.txt", ac=case)

@@ -31,7 +31,9 @@ to 85 C, on 1.8 V devices only. The circuit has no logic and is on whenever the 
 | `lna_follower` | MSF (36 x 5 um) and the long-channel sink MSK | drn out vbsk vdd vss |
 | `ilmatch_core` | the five cells, M1's gate resistance and the estimated wire loads | vdd vss rfin src drn out |
 
-The leaf cells are xschem schematics in `cells/`. The core (`spice/ilmatch_core.spice`) and the
+The leaf cells are xschem schematics in `cells/`. `lna_bias.sch` is typed out by
+`cells/lna_bias.py` (`make schematics`), and signoff's rebuilt check holds the committed copy
+to the script's output. The core (`spice/ilmatch_core.spice`) and the
 coils (`spice/coils.spice`) are hand-written SPICE, and the benches are plain ngspice decks in
 `benches/`, whose figures are computed from their tables by `benches/measure.py`.
 
