@@ -4,6 +4,8 @@
 
 We sized from the three expressions of the specification with f0 = 2.44 GHz
 (w0 = 1.533e10 rad/s) and Rs = 50 ohm, then set the coils by simulation of the ac bench at tt.
+Every figure in these notes is from the schematic. Bench figures are from
+`signoff run signoff/ilmatch.toml` unless a `signoff sim` run is named beside them.
 
 - **Input network.** An AC run of M1 alone (48 x 5 um, 1.8 mA, drain at 1.0 V) gives
   Cgs = 182 fF and Cgd = 102 fF. With Cex of 167 fF (9 x 9 um MIM) and 15 fF of gate wire,
