@@ -7,8 +7,8 @@ We sized from the three expressions of the specification with f0 = 2.44 GHz
 Every figure in these notes is from the schematic. Bench figures are from
 `signoff run signoff/ilmatch.toml` unless a `signoff sim` run is named beside them.
 
-- **Input network.** An AC run of M1 alone (48 x 5 um, 1.8 mA, drain at 1.0 V) gives
-  Cgs = 182 fF and Cgd = 102 fF. With Cex of 167 fF (9 x 9 um MIM) and 15 fF of gate wire,
+- **Input network.** An AC run of M1 alone (46 x 5 um at 1.5 mA, drain at 1.0 V), scaled to
+  48 fingers, gives Cgs = 182 fF and Cgd = 102 fF. With Cex of 167 fF (9 x 9 um MIM) and 15 fF of gate wire,
   Ctot = Cgs + Cex + 1.86·Cgd + Cwire = 554 fF, so Qin = 1/(2·Rs·w0·Ctot) = 1.18.
 - **Match.** Re(Zin) = wT·Ls + R_Lg + R_Ls = 50 ohm. With gm1 = 28 mS, wT = gm1/Ctot =
   5.0e10 rad/s. Lg of 9.3 nH loses w0·Lg/Q = 14.3 ohm, Ls loses 1.1 ohm, so wT·Ls = 35 ohm and
@@ -32,6 +32,9 @@ Every figure in these notes is from the schematic. Bench figures are from
 contacted at one end) 4.38 dB.
 
 ## Failures met
+
+The notes on the start-up pull-up, the core current, the PMOS mirror and the follower sink
+come from block runs in plain ngspice, without the sign-off mode of the first note below.
 
 - **Characterisation outside the sign-off mode.** The first device runs used plain ngspice,
   while signoff runs with `ngbehavior=hsa`. M1 at Vgs = 0.72 V read 1.91 mA without it and
