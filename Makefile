@@ -20,8 +20,8 @@ build/cells/lna_bias.sch: cells/lna_bias.py
 	@mkdir -p $(@D)
 	$(PYTHON) $< > $@
 
-schematics:
-	$(PYTHON) cells/lna_bias.py > cells/lna_bias.sch
+schematics: build/cells/lna_bias.sch
+	cp $< cells/lna_bias.sch
 
 function: all
 	signoff sim signoff/ilmatch.toml function --corner tt

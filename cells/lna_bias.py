@@ -84,6 +84,4 @@ mos('nfet', 'MSD', 400 + 4 * dx, 200, 1, 1, 1, 'su', 'vgn', 'vss', 'vss',
 mos('nfet', 'MSU', 400 + 5 * dx, 200, 0.42, 1, 1, 'vgp', 'su', 'vss', 'vss',
     'small: kicks vgp low while su is high')
 
-
-
 sys.stdout.write('\n'.join(lines) + '\n')
