@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all function schematics test pytest signoff plots clean
+.PHONY: all function schematics layout test pytest signoff plots clean
 
 all: $(NETLISTS) build/cells/lna_bias.sch
 
@@ -19,6 +19,18 @@ build/cells/%.spice: cells/%.sch
 build/cells/lna_bias.sch: cells/lna_bias.py
 	@mkdir -p $(@D)
 	$(PYTHON) $< > $@
+
+# The drawn core is judged against the leaves and the core together.
+build/cells/ilmatch_core.spice: $(NETLISTS) spice/ilmatch_core.spice
+	cat $^ > $@
+
+layout: build/layout/ilmatch_core.gds
+
+build/layout/ilmatch_core.gds: layout/ilmatch_core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/$< $(CURDIR)/$@ < /dev/null
+	@test -s $@ || { echo "$@: not written"; exit 1; }
 
 schematics: build/cells/lna_bias.sch
 	cp $< cells/lna_bias.sch
