@@ -4,9 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all function schematics layout test pytest signoff plots clean
+.PHONY: all function layout test pytest signoff plots clean
 
-all: $(NETLISTS) build/cells/lna_bias.sch
+all: $(NETLISTS) build/cells/ilmatch_core.spice
 
 # xschem exits 0 even when it writes nothing, so the netlist is checked for its subcircuit.
 build/cells/%.spice: cells/%.sch
@@ -14,11 +14,6 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(@D) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $* written"; rm -f $@; exit 1; }
-
-# lna_bias.sch is typed out by its script, and signoff holds the committed copy to this one.
-build/cells/lna_bias.sch: cells/lna_bias.py
-	@mkdir -p $(@D)
-	$(PYTHON) $< > $@
 
 # The drawn core is judged against the leaves and the core together.
 build/cells/ilmatch_core.spice: $(NETLISTS) spice/ilmatch_core.spice
@@ -31,9 +26,6 @@ build/layout/ilmatch_core.gds: layout/ilmatch_core.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		$(CURDIR)/$< $(CURDIR)/$@ < /dev/null
 	@test -s $@ || { echo "$@: not written"; exit 1; }
-
-schematics: build/cells/lna_bias.sch
-	cp $< cells/lna_bias.sch
 
 function: all
 	signoff sim signoff/ilmatch.toml function --corner tt

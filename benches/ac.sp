@@ -1,4 +1,4 @@
-ilmatch ac bench: gain and input match
+ilmatch ac bench: gain, input match and gm1 times RS
 .include $ROOT/spice/ilmatch_core.spice
 .include $ROOT/spice/coils.spice
 .include $ROOT/benches/board.spice
@@ -7,6 +7,12 @@ vsup vdd 0 {vdd}
 vsrc emf 0 dc 0 ac 1
 rsrc emf rf 50
 
+* RS REPLICA
+* RS is one unit of res_high_po 1.41 x 5 um. This copy, off the amplifier, gives
+* its value at the corner for gm1_rs.
+xrs rs 0 0 sky130_fd_pr__res_high_po W=1.41 L=5
+vrs rs 0 0.1
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -14,9 +20,18 @@ set wr_vecnames
 
 * OPERATING POINT
 op
-let i_m1 = i(vld)
-let i_msf = @m.xdut.xfollower.xmsf.msky130_fd_pr__nfet_01v8[id]
-wrdata op.txt i_m1 i_msf
+let i_m1 = i(vls)
+let i_core = i(vcore)
+let r_s = -0.1 / i(vrs)
+wrdata op.txt i_m1 i_core r_s
+
+* GM1 AT 1 MHZ
+* The source current over gate-source voltage. Capacitive currents are under
+* 0.1 % of gm1 here.
+ac lin 1 1e6 1e6
+let i_src = i(vls)
+let v_gs = v(xdut.g) - v(src)
+wrdata gm.txt i_src v_gs
 
 * GAIN AND ZIN, 2.36 TO 2.52 GHZ IN 5 MHZ STEPS
 ac lin 33 2.36e9 2.52e9

@@ -20,12 +20,12 @@ rtick tick 0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(emf) vld#branch @m.xdut.xfollower.xmsf.msky130_fd_pr__nfet_01v8[id]
+save v(out) v(emf) vls#branch vcore#branch
 tran 1n 3.025u 2.999u
 let vout = v(out)
 let vemf = v(emf)
-let i_m1 = i(vld)
-let i_msf = @m.xdut.xfollower.xmsf.msky130_fd_pr__nfet_01v8[id]
-wrdata tone.txt vout vemf i_m1 i_msf
+let i_m1 = i(vls)
+let i_core = i(vcore)
+wrdata tone.txt vout vemf i_m1 i_core
 .endc
 .end

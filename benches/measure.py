@@ -9,14 +9,15 @@ T0 = 290.0
 RS = 50.0
 F0 = 2.44e9
 
-# Operating-point guard: design currents of M1 and MSF at every corner
-DESIGN_CURRENT = {"i_m1": 1.8e-3, "i_msf": 1.0e-3}
+# Operating-point guard: design currents of M1 and of the core's own supply pin
+# (follower and bias) at every corner
+DESIGN_CURRENT = {"i_m1": 2.2e-3, "i_core": 1.2e-3}
 GUARD_RANGE = (0.5, 2.0)
 
-DESIGN_REFERENCE = 50e-6  # constant-gm core current at tt
+SU_OFF = 0.2  # start-up gate at most this far up once the bias runs
 
 # Figures printed when the operating point is outside the guard
-FAILED = {"gain_db": -100.0, "s11_db": 100.0, "nf_db": 100.0, "mu_min": 0.0,
+FAILED = {"gain_db": -100.0, "s11_db": 100.0, "gm1_rs": 0.0, "nf_db": 100.0, "mu_min": 0.0,
           "power_mw": 100.0}
 
 
@@ -122,36 +123,40 @@ def mu_factor(s11, s12, s21, s22):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
-def settle_percent(time, bias, reference, startup, design_reference):
+def settle_percent(time, bias, current, su, design_current):
     """Worst of the three start-up errors in percent, capped at 100 (a bias that never started).
 
-    bias holds the guarded waveforms (M1 gate voltage, reference current), taken at 12 us
-    against 40 us. The reference current at 40 us must lie within 0.5 to 2 times its design
-    value, and the start-up branch current at 40 us must stay under 1 % of it.
+    bias holds the guarded waveforms (M1 gate voltage and current), taken at 12 us against
+    40 us. M1's current at 40 us must lie within 0.5 to 2 times its design value, and the
+    start-up gate su must be below SU_OFF, where MSU passes under 0.1 % of the reference.
     """
     early, final = 12e-6, 40e-6
     if time[0] > early or time[-1] < final:
         raise ValueError("record does not span 12 to 40 us")
 
-    reference_final = float(np.interp(final, time, reference))
-    low, high = GUARD_RANGE[0] * design_reference, GUARD_RANGE[1] * design_reference
-    if reference_final <= 0:
+    current_final = float(np.interp(final, time, current))
+    low, high = GUARD_RANGE[0] * design_current, GUARD_RANGE[1] * design_current
+    if current_final <= 0:
         return 100.0
 
     settle = max(abs(np.interp(early, time, wave) / np.interp(final, time, wave) - 1)
                  for wave in bias)
-    window = max(0.0, 1 - reference_final / low, reference_final / high - 1)
-    branch = abs(float(np.interp(final, time, startup))) / (0.01 * reference_final)
-    leak = max(0.0, branch - 1)
+    window = max(0.0, 1 - current_final / low, current_final / high - 1)
+    leak = max(0.0, float(np.interp(final, time, su)) / SU_OFF - 1)
     return min(100.0, 100 * max(settle, window, leak))
+
+
+def gm_times_rs(source_current, gate_source, resistance):
+    """gm1 times RS, from the small-signal source current over vgs at low frequency."""
+    return float((source_current / gate_source).real) * resistance
 
 
 # BENCHES
 
 def bench_function(folder):
     table = read_table(os.path.join(folder, "tone.txt"),
-                       ["time", "vout", "vemf", "i_m1", "i_msf"])
-    failures = guard_failures({"i_m1": table["i_m1"], "i_msf": table["i_msf"]})
+                       ["time", "vout", "vemf", "i_m1", "i_core"])
+    failures = guard_failures({"i_m1": table["i_m1"], "i_core": table["i_core"]})
     if failures:
         return {"gain_db": FAILED["gain_db"]}, failures
     out = tone_amplitude(table["time"], table["vout"], F0, 10)
@@ -159,14 +164,16 @@ def bench_function(folder):
     return {"gain_db": transducer_gain_db(out, emf)}, []
 
 
-def read_operating_point(folder):
-    return read_table(os.path.join(folder, "op.txt"), ["i_m1", "i_msf"])
+def read_operating_point(folder, extra=()):
+    return read_table(os.path.join(folder, "op.txt"), ["i_m1", "i_core", *extra])
 
 
 def bench_ac(folder):
-    failures = guard_failures(read_operating_point(folder))
+    point = read_operating_point(folder, ["r_s"])
+    failures = guard_failures(point)
     if failures:
-        return {"gain_db": FAILED["gain_db"], "s11_db": FAILED["s11_db"]}, failures
+        return {name: FAILED[name] for name in ("gain_db", "s11_db", "gm1_rs")}, failures
+    small_signal = read_table(os.path.join(folder, "gm.txt"), ["i_src", "v_gs"])
     table = read_table(os.path.join(folder, "ac.txt"), ["frequency", "vout", "vemf", "zin"])
     frequency = table["frequency"].real
     out = at_f0(frequency, np.abs(table["vout"]))
@@ -175,7 +182,9 @@ def bench_ac(folder):
     if np.count_nonzero(band) < 2:
         raise TableError("ac.txt: fewer than two points from 2.40 to 2.48 GHz")
     return {"gain_db": transducer_gain_db(out, emf),
-            "s11_db": float(np.max(s11_db(table["zin"][band])))}, []
+            "s11_db": float(np.max(s11_db(table["zin"][band]))),
+            "gm1_rs": gm_times_rs(small_signal["i_src"][0], small_signal["v_gs"][0],
+                                  float(point["r_s"][0]))}, []
 
 
 def bench_noise(folder):
@@ -199,8 +208,8 @@ def bench_stability(folder):
 
 def bench_power(folder):
     table = read_table(os.path.join(folder, "power.txt"),
-                       ["time", "power", "i_m1", "i_msf"])
-    failures = guard_failures({"i_m1": table["i_m1"], "i_msf": table["i_msf"]})
+                       ["time", "power", "i_m1", "i_core"])
+    failures = guard_failures({"i_m1": table["i_m1"], "i_core": table["i_core"]})
     if failures:
         return {"power_mw": FAILED["power_mw"]}, failures
     time = table["time"]
@@ -210,9 +219,9 @@ def bench_power(folder):
 
 def bench_startup(folder):
     table = read_table(os.path.join(folder, "startup.txt"),
-                       ["time", "vgate", "iref", "isu"])
-    figure = settle_percent(table["time"], [table["vgate"], table["iref"]],
-                            table["iref"], table["isu"], DESIGN_REFERENCE)
+                       ["time", "vgate", "i_m1", "v_su"])
+    figure = settle_percent(table["time"], [table["vgate"], table["i_m1"]],
+                            table["i_m1"], table["v_su"], DESIGN_CURRENT["i_m1"])
     return {"settle_pct": figure}, []
 
 

@@ -11,13 +11,13 @@ rsrc emf rf 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) vsup#branch vld#branch @m.xdut.xfollower.xmsf.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) vsup#branch vls#branch vcore#branch
 
 * MEAN FROM 3 TO 5 US
 tran 10n 5u 3u
 let power = -i(vsup) * v(vdd)
-let i_m1 = i(vld)
-let i_msf = @m.xdut.xfollower.xmsf.msky130_fd_pr__nfet_01v8[id]
-wrdata power.txt power i_m1 i_msf
+let i_m1 = i(vls)
+let i_core = i(vcore)
+wrdata power.txt power i_m1 i_core
 .endc
 .end

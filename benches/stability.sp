@@ -21,9 +21,9 @@ set wr_vecnames
 
 * OPERATING POINT
 op
-let i_m1 = i(vld)
-let i_msf = @m.xdut.xfollower.xmsf.msky130_fd_pr__nfet_01v8[id]
-wrdata op.txt i_m1 i_msf
+let i_m1 = i(vls)
+let i_core = i(vcore)
+wrdata op.txt i_m1 i_core
 
 * TWO-PORT
 sp dec 40 0.1e9 20e9

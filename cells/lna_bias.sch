@@ -4,118 +4,177 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by lna_bias.py beside this file. Change the script, then run make schematics.} 100 -760 0 0 0.2 0.2 {}
-C {devices/iopin.sym} 100 -600 0 0 {name=p1 lab=vbn}
-C {devices/iopin.sym} 100 -560 0 0 {name=p2 lab=vbsk}
-C {devices/iopin.sym} 100 -520 0 0 {name=p3 lab=vdd}
-C {devices/iopin.sym} 100 -480 0 0 {name=p4 lab=vss}
-T {PMOS MIRROR} 850 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -600 0 0 {name=MP2 L=2 W=80 nf=16 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 -630 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 1320 -570 0 1 {name=l2 lab=vgp}
-C {devices/lab_pin.sym} 1280 -600 0 0 {name=l3 lab=vgp}
-C {devices/lab_pin.sym} 1320 -600 0 1 {name=l4 lab=vdd}
-T {W/L 40: Vdsat fits ff_hot, 160 um2: match} 1390 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 850 -600 0 0 {name=MP1 L=2 W=80 nf=16 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 870 -630 0 1 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 870 -570 0 1 {name=l6 lab=vgn}
-C {devices/lab_pin.sym} 830 -600 0 0 {name=l7 lab=vgp}
-C {devices/lab_pin.sym} 870 -600 0 1 {name=l8 lab=vdd}
-T {unit copy: 1x into MB1} 940 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1750 -600 0 0 {name=MPRA L=2 W=80 nf=16 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1770 -630 0 1 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 1770 -570 0 1 {name=l10 lab=vbn}
-C {devices/lab_pin.sym} 1730 -600 0 0 {name=l11 lab=vgp}
-C {devices/lab_pin.sym} 1770 -600 0 1 {name=l12 lab=vdd}
-T {3 units: 3x into MR} 1840 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -600 0 0 {name=MPRB L=2 W=80 nf=16 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 -630 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 2220 -570 0 1 {name=l14 lab=vbn}
-C {devices/lab_pin.sym} 2180 -600 0 0 {name=l15 lab=vgp}
-C {devices/lab_pin.sym} 2220 -600 0 1 {name=l16 lab=vdd}
-T {3 units: 3x into MR} 2290 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2650 -600 0 0 {name=MPRC L=2 W=80 nf=16 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2670 -630 0 1 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 2670 -570 0 1 {name=l18 lab=vbn}
-C {devices/lab_pin.sym} 2630 -600 0 0 {name=l19 lab=vgp}
-C {devices/lab_pin.sym} 2670 -600 0 1 {name=l20 lab=vdd}
-T {3 units: 3x into MR} 2740 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 -600 0 0 {name=MPK L=2 W=80 nf=16 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3120 -630 0 1 {name=l21 lab=vdd}
-C {devices/lab_pin.sym} 3120 -570 0 1 {name=l22 lab=vbsk}
-C {devices/lab_pin.sym} 3080 -600 0 0 {name=l23 lab=vgp}
-C {devices/lab_pin.sym} 3120 -600 0 1 {name=l24 lab=vdd}
-T {unit copy: 1x into MKR} 3190 -620 0 0 0.2 0.2 {}
-T {CONSTANT-GM CORE} 400 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 850 -300 0 0 {name=MB1 L=3 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 870 -330 0 1 {name=l25 lab=vgn}
-C {devices/lab_pin.sym} 870 -270 0 1 {name=l26 lab=vss}
-C {devices/lab_pin.sym} 830 -300 0 0 {name=l27 lab=vgn}
-C {devices/lab_pin.sym} 870 -300 0 1 {name=l28 lab=vss}
-T {L 3 um, 30 um2: Vt match, W/L sets 50 uA} 940 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=MB2A L=3 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 -330 0 1 {name=l29 lab=vgp}
-C {devices/lab_pin.sym} 1320 -270 0 1 {name=l30 lab=ns}
-C {devices/lab_pin.sym} 1280 -300 0 0 {name=l31 lab=vgn}
-C {devices/lab_pin.sym} 1320 -300 0 1 {name=l32 lab=vss}
-T {4x MB1: K = 4 sets gm = 1/RS} 1390 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1750 -300 0 0 {name=MB2B L=3 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1770 -330 0 1 {name=l33 lab=vgp}
-C {devices/lab_pin.sym} 1770 -270 0 1 {name=l34 lab=ns}
-C {devices/lab_pin.sym} 1730 -300 0 0 {name=l35 lab=vgn}
-C {devices/lab_pin.sym} 1770 -300 0 1 {name=l36 lab=vss}
-T {4x MB1: K = 4 sets gm = 1/RS} 1840 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -300 0 0 {name=MB2C L=3 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 -330 0 1 {name=l37 lab=vgp}
-C {devices/lab_pin.sym} 2220 -270 0 1 {name=l38 lab=ns}
-C {devices/lab_pin.sym} 2180 -300 0 0 {name=l39 lab=vgn}
-C {devices/lab_pin.sym} 2220 -300 0 1 {name=l40 lab=vss}
-T {4x MB1: K = 4 sets gm = 1/RS} 2290 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2650 -300 0 0 {name=MB2D L=3 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2670 -330 0 1 {name=l41 lab=vgp}
-C {devices/lab_pin.sym} 2670 -270 0 1 {name=l42 lab=ns}
-C {devices/lab_pin.sym} 2630 -300 0 0 {name=l43 lab=vgn}
-C {devices/lab_pin.sym} 2670 -300 0 1 {name=l44 lab=vss}
-T {4x MB1: K = 4 sets gm = 1/RS} 2740 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3100 -300 0 0 {name=RS1 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3100 -330 0 1 {name=l45 lab=ns}
-C {devices/lab_pin.sym} 3100 -270 0 1 {name=l46 lab=nr}
-C {devices/lab_pin.sym} 3080 -300 0 0 {name=l47 lab=vss}
-T {resistor unit: RS tracks RQ} 3170 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3100 -150 0 0 {name=RS2 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3100 -180 0 1 {name=l48 lab=nr}
-C {devices/lab_pin.sym} 3100 -120 0 1 {name=l49 lab=vss}
-C {devices/lab_pin.sym} 3080 -150 0 0 {name=l50 lab=vss}
-T {2 units: RS 2.86 kohm, 143 mV} 3170 -170 0 0 0.2 0.2 {}
-T {OUTPUT LEGS} 400 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 850 0 0 0 {name=MR L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 870 -30 0 1 {name=l51 lab=vbn}
-C {devices/lab_pin.sym} 870 30 0 1 {name=l52 lab=vss}
-C {devices/lab_pin.sym} 830 0 0 0 {name=l53 lab=vbn}
-C {devices/lab_pin.sym} 870 0 0 1 {name=l54 lab=vss}
-T {1/12 slice of M1: M1 runs at 12x} 940 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MKR L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 -30 0 1 {name=l55 lab=vbsk}
-C {devices/lab_pin.sym} 1320 30 0 1 {name=l56 lab=vss}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l57 lab=vbsk}
-C {devices/lab_pin.sym} 1320 0 0 1 {name=l58 lab=vss}
-T {1/20 of MSK: MSK runs at 20x} 1390 -20 0 0 0.2 0.2 {}
-T {START-UP} 400 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1750 200 0 0 {name=MSP L=10 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1770 170 0 1 {name=l59 lab=vdd}
-C {devices/lab_pin.sym} 1770 230 0 1 {name=l60 lab=su}
-C {devices/lab_pin.sym} 1730 200 0 0 {name=l61 lab=vss}
-C {devices/lab_pin.sym} 1770 200 0 1 {name=l62 lab=vdd}
-T {L 10 um: weak pull-up, 0.8 to 1.6 uA} 1840 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MSD L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 170 0 1 {name=l63 lab=su}
-C {devices/lab_pin.sym} 2220 230 0 1 {name=l64 lab=vss}
-C {devices/lab_pin.sym} 2180 200 0 0 {name=l65 lab=vgn}
-C {devices/lab_pin.sym} 2220 200 0 1 {name=l66 lab=vss}
-T {W/L 1: pulls su low once vgn is up} 2290 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2650 200 0 0 {name=MSU L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2670 170 0 1 {name=l67 lab=vgp}
-C {devices/lab_pin.sym} 2670 230 0 1 {name=l68 lab=vss}
-C {devices/lab_pin.sym} 2630 200 0 0 {name=l69 lab=su}
-C {devices/lab_pin.sym} 2670 200 0 1 {name=l70 lab=vss}
-T {small: kicks vgp low while su is high} 2740 180 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -700 -600 0 0 {name=p1 lab=vbn}
+C {devices/iopin.sym} -700 -570 0 0 {name=p2 lab=vcas}
+C {devices/iopin.sym} -700 -540 0 0 {name=p3 lab=vbsk}
+C {devices/iopin.sym} -700 -510 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -700 -480 0 0 {name=p5 lab=vss}
+N -400 -520 2040 -520 {}
+C {devices/lab_pin.sym} -400 -520 0 0 {name=l1 lab=vdd}
+N -380 0 2040 0 {}
+C {devices/lab_pin.sym} -380 0 0 0 {name=l2 lab=vss}
+T {PMOS MIRROR} 0 -640 0 0 0.2 0.2 {}
+T {unit W 40 L 2: long for a ratio that holds over the supply, W/L 20 keeps Vsd in saturation at ss_cold} 0 -610 0 0 0.2 0.2 {}
+T {MP1 into MB1, MP2 diode, MPR1-3 into MR (3 x), MPC into the vcas leg, MPK into MKR} 0 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -440 0 0 {name=MP1 L=2 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -440 0 1 {name=bMP1 lab=vdd}
+N 20 -470 20 -520 {}
+N -20 -440 -20 -380 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -440 0 0 {name=MP2 L=2 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 -440 0 1 {name=bMP2 lab=vdd}
+N 320 -470 320 -520 {}
+N 280 -440 280 -380 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -440 0 0 {name=MPR1 L=2 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 720 -440 0 1 {name=bMPR1 lab=vdd}
+N 720 -470 720 -520 {}
+N 680 -440 680 -380 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -440 0 0 {name=MPR2 L=2 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 840 -440 0 1 {name=bMPR2 lab=vdd}
+N 840 -470 840 -520 {}
+N 800 -440 800 -380 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 -440 0 0 {name=MPR3 L=2 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 960 -440 0 1 {name=bMPR3 lab=vdd}
+N 960 -470 960 -520 {}
+N 920 -440 920 -380 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -440 0 0 {name=MPC L=2 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1320 -440 0 1 {name=bMPC lab=vdd}
+N 1320 -470 1320 -520 {}
+N 1280 -440 1280 -380 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -440 0 0 {name=MPK L=2 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 -440 0 1 {name=bMPK lab=vdd}
+N 2020 -470 2020 -520 {}
+N 1980 -440 1980 -380 {}
+N -180 -380 1980 -380 {}
+C {devices/lab_pin.sym} 100 -380 0 0 {name=l3 lab=vgp}
+T {CONSTANT-GM CORE} 0 40 0 0 0.2 0.2 {}
+T {MB1, MB2A-D W 35 L 2: 70 um2 each for an offset near 1 % of gm, run at MR's gm/Id (about 14 /V) so gm1 follows 1/RS} 0 65 0 0 0.2 0.2 {}
+T {K = 4, RS one unit of the RQ resistor (1.43 kohm, about 66 mV): gm1 x RQ holds over process and temperature} 0 90 0 0 0.2 0.2 {}
+N 20 -410 20 -280 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MB1 L=2 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -250 0 1 {name=bMB1 lab=vss}
+N -20 -320 20 -320 {}
+N -20 -320 -20 -250 {}
+N -20 -250 -20 -190 {}
+N 20 -220 20 0 {}
+C {devices/lab_pin.sym} 20 -350 0 1 {name=l4 lab=vgn}
+N 320 -410 320 -380 {}
+N 320 -380 320 -300 {}
+N 320 -300 680 -300 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -250 0 0 {name=MB2A L=2 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 -250 0 1 {name=bMB2A lab=vss}
+N 320 -280 320 -300 {}
+N 280 -250 280 -190 {}
+N 320 -220 320 -160 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -250 0 0 {name=MB2B L=2 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 -250 0 1 {name=bMB2B lab=vss}
+N 440 -280 440 -300 {}
+N 400 -250 400 -190 {}
+N 440 -220 440 -160 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -250 0 0 {name=MB2C L=2 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 560 -250 0 1 {name=bMB2C lab=vss}
+N 560 -280 560 -300 {}
+N 520 -250 520 -190 {}
+N 560 -220 560 -160 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -250 0 0 {name=MB2D L=2 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 680 -250 0 1 {name=bMB2D lab=vss}
+N 680 -280 680 -300 {}
+N 640 -250 640 -190 {}
+N 680 -220 680 -160 {}
+N -20 -190 640 -190 {}
+N 320 -160 680 -160 {}
+C {devices/lab_pin.sym} 680 -160 0 1 {name=l5 lab=ns}
+C {sky130_fd_pr/res_high_po.sym} 500 -100 0 0 {name=RS W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 480 -100 0 0 {name=bRS lab=vss}
+N 500 -160 500 -130 {}
+N 500 -70 500 0 {}
+T {REPLICA} 720 -560 0 0 0.2 0.2 {}
+T {MR 3 fingers of M1's kind: M1 runs at 16 x MR} 900 -130 0 0 0.2 0.2 {}
+T {MRC 3 fingers of M2's kind at M2's density: MR's drain follows M1's} 900 -260 0 0 0.2 0.2 {}
+N 720 -410 720 -340 {}
+N 840 -410 840 -340 {}
+N 960 -410 960 -340 {}
+N 720 -340 960 -340 {}
+C {devices/lab_pin.sym} 960 -340 0 1 {name=l6 lab=vbn}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -250 0 0 {name=MRC L=0.15 W=15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 -250 0 1 {name=bMRC lab=vss}
+N 860 -280 860 -340 {}
+C {devices/lab_pin.sym} 820 -250 0 0 {name=l7 lab=vcas}
+N 860 -220 860 -160 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -130 0 0 {name=MR L=0.15 W=15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 -130 0 1 {name=bMR lab=vss}
+N 820 -130 760 -130 {}
+N 760 -130 760 -340 {}
+N 860 -100 860 0 {}
+C {devices/lab_pin.sym} 860 -190 0 1 {name=l8 lab=nrd}
+T {CASCODE BIAS} 1300 -560 0 0 0.2 0.2 {}
+T {MCAS one finger of M2's kind over RCAS1-10 (10 units):} 1420 -300 0 0 0.2 0.2 {}
+T {vcas = Vgs(M2) + 10 I RS, so M1 and MR sit near 0.6 V} 1420 -280 0 0 0.2 0.2 {}
+N 1320 -410 1320 -280 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -250 0 0 {name=MCAS L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1320 -250 0 1 {name=bMCAS lab=vss}
+N 1280 -250 1280 -320 {}
+N 1280 -320 1320 -320 {}
+N 1320 -320 1400 -320 {}
+C {devices/lab_pin.sym} 1400 -320 0 1 {name=l9 lab=vcas}
+N 1320 -220 1320 -190 {}
+C {sky130_fd_pr/res_high_po.sym} 1320 -160 0 0 {name=RCAS1 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 -160 0 0 {name=bRCAS1 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1380 -160 0 0 {name=RCAS2 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1360 -160 0 0 {name=bRCAS2 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1440 -160 0 0 {name=RCAS3 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1420 -160 0 0 {name=bRCAS3 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 -160 0 0 {name=RCAS4 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1480 -160 0 0 {name=bRCAS4 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1560 -160 0 0 {name=RCAS5 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1540 -160 0 0 {name=bRCAS5 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1620 -160 0 0 {name=RCAS6 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 -160 0 0 {name=bRCAS6 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1680 -160 0 0 {name=RCAS7 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1660 -160 0 0 {name=bRCAS7 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1740 -160 0 0 {name=RCAS8 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1720 -160 0 0 {name=bRCAS8 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 -160 0 0 {name=RCAS9 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1780 -160 0 0 {name=bRCAS9 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1860 -160 0 0 {name=RCAS10 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1840 -160 0 0 {name=bRCAS10 lab=vss}
+N 1320 -130 1380 -130 {}
+N 1380 -190 1440 -190 {}
+N 1440 -130 1500 -130 {}
+N 1500 -190 1560 -190 {}
+N 1560 -130 1620 -130 {}
+N 1620 -190 1680 -190 {}
+N 1680 -130 1740 -130 {}
+N 1740 -190 1800 -190 {}
+N 1800 -130 1860 -130 {}
+N 1860 -190 1920 -190 {}
+N 1920 -190 1920 0 {}
+T {MKR W 1 L 1: 1/20 of MSK} 2060 -250 0 0 0.2 0.2 {}
+N 2020 -410 2020 -280 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -250 0 0 {name=MKR L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 -250 0 1 {name=bMKR lab=vss}
+N 1980 -250 1980 -320 {}
+N 1980 -320 2020 -320 {}
+N 2020 -320 2100 -320 {}
+C {devices/lab_pin.sym} 2100 -320 0 1 {name=l10 lab=vbsk}
+N 2020 -220 2020 0 {}
+T {START-UP} -420 -640 0 0 0.2 0.2 {}
+T {MSP L 10: weak pull-up, about 1 uA} -420 -610 0 0 0.2 0.2 {}
+T {MSD W 20 L 1: holds su low once the core runs (vgn 0.67 to 0.72 V)} -420 -150 0 0 0.2 0.2 {}
+T {MSU: kicks vgp low while su is high} -420 -125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -440 0 0 {name=MSP L=10 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -380 -440 0 1 {name=bMSP lab=vdd}
+N -380 -470 -380 -520 {}
+C {devices/lab_pin.sym} -420 -440 0 0 {name=l11 lab=vss}
+N -380 -410 -380 -280 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -250 0 0 {name=MSD L=1 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -380 -250 0 1 {name=bMSD lab=vss}
+C {devices/lab_pin.sym} -420 -250 0 0 {name=l12 lab=vgn}
+N -380 -220 -380 0 {}
+C {devices/lab_pin.sym} -380 -350 0 1 {name=l13 lab=su}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -250 0 0 {name=MSU L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -180 -250 0 1 {name=bMSU lab=vss}
+N -180 -280 -180 -380 {}
+N -220 -250 -300 -250 {}
+N -300 -250 -300 -330 {}
+N -300 -330 -380 -330 {}
+N -180 -220 -180 0 {}

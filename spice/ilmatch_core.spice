@@ -1,7 +1,7 @@
 .subckt ilmatch_core vdd vss rfin src drn out
-xgbias rfin g vbn vcas vdd vss lna_gbias
+xgbias rfin g vbn vcas vss lna_gbias
 xinput gate src drn vcas vss lna_input
-xbias vbn vbsk vdd vss lna_bias
+xbias vbn vcas vbsk vdd vss lna_bias
 xtank drn vdd vss lna_tank
 xfollower drn out vbsk vdd vss lna_follower
 

@@ -86,11 +86,41 @@ def test_noise_sweep_that_misses_f0_is_an_error(tmp_path):
 
 @pytest.mark.parametrize("case", ["ac_worst_low.txt", "ac_worst_high.txt"])
 def test_ac_takes_the_worst_s11_inside_the_band_only(tmp_path, case):
-    folder = bench_folder(tmp_path, op="op_good.txt", ac=case)
+    folder = bench_folder(tmp_path, op="op_good.txt", ac=case, gm="gm_known.txt")
     figures, failures = measure.bench_ac(folder)
     assert failures == []
     assert figures["s11_db"] == pytest.approx(20 * math.log10(50 / 150))
     assert figures["gain_db"] == pytest.approx(20 * math.log10(5))
+
+
+# GM1 TIMES RS
+
+def test_gm_times_rs_of_a_known_stage():
+    assert measure.gm_times_rs(0.003 + 0.009j, 0.1 + 0.3j, 1400.0) == pytest.approx(42.0)
+    assert measure.gm_times_rs(0.006 + 0.0j, 0.1 + 0.0j, 1400.0) == pytest.approx(84.0)
+
+
+def test_gm_times_rs_keeps_the_sign_of_an_inverted_probe():
+    assert measure.gm_times_rs(-0.003 - 0.009j, 0.1 + 0.3j, 1400.0) == pytest.approx(-42.0)
+
+
+def test_ac_bench_prints_gm1_rs(tmp_path):
+    folder = bench_folder(tmp_path, op="op_good.txt", ac="ac_worst_low.txt", gm="gm_known.txt")
+    figures, failures = measure.bench_ac(folder)
+    assert failures == []
+    assert figures["gm1_rs"] == pytest.approx(42.0)
+
+
+def test_ac_bench_fails_on_a_ragged_gm_table(tmp_path):
+    folder = bench_folder(tmp_path, op="op_good.txt", ac="ac_worst_low.txt", gm="gm_ragged.txt")
+    with pytest.raises(measure.TableError):
+        measure.bench_ac(folder)
+
+
+def test_ac_bench_fails_without_its_gm_table(tmp_path):
+    folder = bench_folder(tmp_path, op="op_good.txt", ac="ac_worst_low.txt")
+    with pytest.raises(measure.TableError):
+        measure.bench_ac(folder)
 
 
 # STABILITY
@@ -133,18 +163,19 @@ def test_guard_fails_every_figure_of_a_wrong_operating_point(tmp_path, case):
     assert len(failures) == 1 and figures["mu_min"] == 0.0
     figures, failures = measure.bench_ac(folder)
     assert len(failures) == 1 and figures["gain_db"] < -90 and figures["s11_db"] > 90
+    assert figures["gm1_rs"] == 0.0
 
 
 # START-UP
 
-def startup_record(final_reference=50e-6, tau=1e-6, startup_current=0.1e-6):
+def startup_record(final_current=2.2e-3, tau=1e-6, su=0.01):
     time = np.linspace(0, 40e-6, 4001)
     rise = 1 - np.exp(-time / tau)
-    return time, 0.7 * rise, final_reference * rise, np.full_like(time, startup_current)
+    return time, 0.7 * rise, final_current * rise, np.full_like(time, su)
 
 
-def settle(time, vgate, iref, isu):
-    return measure.settle_percent(time, [vgate, iref], iref, isu, 50e-6)
+def settle(time, vgate, current, su):
+    return measure.settle_percent(time, [vgate, current], current, su, 2.2e-3)
 
 
 def test_settled_bias_reads_near_zero():
@@ -162,20 +193,20 @@ def test_dead_bias_reads_100():
     assert settle(time, dead + 1e-3, dead, dead) == 100.0
 
 
-def test_reference_outside_its_design_window():
-    assert settle(*startup_record(final_reference=20e-6)) == pytest.approx(20.0, rel=1e-3)
-    assert settle(*startup_record(final_reference=120e-6)) == pytest.approx(20.0, rel=1e-3)
+def test_current_outside_its_design_window():
+    assert settle(*startup_record(final_current=0.88e-3)) == pytest.approx(20.0, rel=1e-3)
+    assert settle(*startup_record(final_current=5.28e-3)) == pytest.approx(20.0, rel=1e-3)
 
 
 def test_start_up_branch_left_on():
-    assert settle(*startup_record(startup_current=0.6e-6)) == pytest.approx(20.0, rel=1e-3)
-    assert settle(*startup_record(startup_current=5e-6)) == 100.0
+    assert settle(*startup_record(su=0.24)) == pytest.approx(20.0, rel=1e-3)
+    assert settle(*startup_record(su=1.2)) == 100.0
 
 
 def test_record_that_stops_early():
-    time, vgate, iref, isu = startup_record()
+    time, vgate, current, su = startup_record()
     with pytest.raises(ValueError):
-        settle(time[:2000], vgate[:2000], iref[:2000], isu[:2000])
+        settle(time[:2000], vgate[:2000], current[:2000], su[:2000])
 
 
 # BROKEN INPUTS
