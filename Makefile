@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all function layout test pytest signoff plots clean
+.PHONY: all function layout test pytest signoff plots records crossings fixed-current operating clean
 
 all: $(NETLISTS) build/cells/ilmatch_core.spice
 
@@ -37,6 +37,39 @@ signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff
+
+# RECORDS
+# Runs outside CI whose figures are kept in the design notes. Each line is what signoff sim
+# printed for one bench at one corner.
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CROSSINGS := ss_low_passives ff_high_passives ss_high_supply_hot ff_low_supply_cold
+BENCHES := function ac noise startup stability power loop operating
+
+records: crossings fixed-current operating
+
+crossings: all
+	@mkdir -p build/records
+	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
+		signoff sim benches/records.toml $$bench --corner $$corner > build/records/run.log 2>&1 || \
+			{ cat build/records/run.log; exit 1; }; \
+		grep "^$$bench $$corner:" build/records/run.log; \
+	done; done | tee build/records/crossings.txt
+
+fixed-current: all
+	@mkdir -p build/records
+	@for corner in $(CORNERS); do for bench in ac fixed; do \
+		signoff sim benches/records.toml $$bench --corner $$corner > build/records/run.log 2>&1 || \
+			{ cat build/records/run.log; exit 1; }; \
+		grep "^$$bench $$corner:" build/records/run.log; \
+	done; done | tee build/records/fixed_current.txt
+
+operating: all
+	@mkdir -p build/records
+	@for corner in $(CORNERS); do \
+		signoff sim benches/records.toml operating --corner $$corner > build/records/run.log 2>&1 || \
+			{ cat build/records/run.log; exit 1; }; \
+		grep "^operating $$corner:" build/records/run.log; \
+	done | tee build/records/operating.txt
 
 # Needs the tables of a finished signoff run.
 plots:

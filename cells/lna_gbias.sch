@@ -9,11 +9,12 @@ C {devices/iopin.sym} -200 -130 0 0 {name=p2 lab=g}
 C {devices/iopin.sym} -200 -100 0 0 {name=p3 lab=vbn}
 C {devices/iopin.sym} -200 -70 0 0 {name=p4 lab=vcas}
 C {devices/iopin.sym} -200 -40 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 60 0 0 {name=Cdc model=cap_mim_m3_1 W=20 L=20 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 100 0 0 0 {name=l1 lab=rfin}
-N 100 0 100 30 {lab=rfin}
-T {Cdc 3.2 pF: 20 ohm at 2.44 GHz, part of the series match} 130 40 0 0 0.2 0.2 {}
-N 100 90 100 120 {lab=g}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 180 0 0 {name=Cdc model=cap_mim_m3_1 W=20 L=20 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 100 240 0 0 {name=l1 lab=rfin}
+N 100 210 100 240 {lab=rfin}
+T {Cdc 3.2 pF: 20 ohm at 2.44 GHz, part of the series match.} 0 330 0 0 0.2 0.2 {}
+T {Its bottom plate is on rfin, so its 37 fF to the substrate stays off the gate} 0 350 0 0 0.2 0.2 {}
+N 100 150 100 120 {lab=g}
 N 40 120 200 120 {lab=g}
 N 200 120 200 170 {lab=g}
 C {devices/lab_pin.sym} 40 120 0 0 {name=l2 lab=g}
