@@ -116,7 +116,9 @@ N 1280 -250 1280 -320 {}
 N 1280 -320 1320 -320 {}
 N 1320 -320 1400 -320 {}
 C {devices/lab_pin.sym} 1400 -320 0 1 {name=l9 lab=vcas}
-N 1320 -220 1320 -190 {}
+N 1320 -220 1320 -205 {}
+N 1320 -205 1320 -190 {}
+C {devices/lab_pin.sym} 1320 -205 0 0 {name=l15 lab=ncas}
 C {sky130_fd_pr/res_high_po.sym} 1320 -160 0 0 {name=RCAS1 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -160 0 0 {name=bRCAS1 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1380 -160 0 0 {name=RCAS2 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
