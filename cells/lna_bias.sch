@@ -9,13 +9,13 @@ C {devices/iopin.sym} -700 -570 0 0 {name=p2 lab=vcas}
 C {devices/iopin.sym} -700 -540 0 0 {name=p3 lab=vbsk}
 C {devices/iopin.sym} -700 -510 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -700 -480 0 0 {name=p5 lab=vss}
-N -400 -520 2040 -520 {}
+N -400 -520 2440 -520 {}
 C {devices/lab_pin.sym} -400 -520 0 0 {name=l1 lab=vdd}
-N -380 0 2040 0 {}
+N -380 0 2440 0 {}
 C {devices/lab_pin.sym} -380 0 0 0 {name=l2 lab=vss}
 T {PMOS MIRROR} 0 -640 0 0 0.2 0.2 {}
 T {unit W 40 L 2: long for a ratio that holds over the supply, W/L 20 keeps Vsd in saturation at ss_cold} 0 -610 0 0 0.2 0.2 {}
-T {MP1 into MB1, MP2 diode, MPR1-3 into MR (3 x), MPC into the vcas leg, MPK into MKR} 0 -585 0 0 0.2 0.2 {}
+T {MP1 into MB1, MP2 diode, MPR1-3 into MR (3 x), MPC into the vcas leg, MPK into MKR} 400 -585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -440 0 0 {name=MP1 L=2 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -440 0 1 {name=bMP1 lab=vdd}
 N 20 -470 20 -520 {}
@@ -40,11 +40,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 1300 -440 0 0 {name=MPC L=2 W=40 nf=8 mult=1 mode
 C {devices/lab_pin.sym} 1320 -440 0 1 {name=bMPC lab=vdd}
 N 1320 -470 1320 -520 {}
 N 1280 -440 1280 -380 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -440 0 0 {name=MPK L=2 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 -440 0 1 {name=bMPK lab=vdd}
-N 2020 -470 2020 -520 {}
-N 1980 -440 1980 -380 {}
-N -180 -380 1980 -380 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -440 0 0 {name=MPK L=2 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 -440 0 1 {name=bMPK lab=vdd}
+N 2420 -470 2420 -520 {}
+N 2380 -440 2380 -380 {}
+N -180 -380 2380 -380 {}
 C {devices/lab_pin.sym} 100 -380 0 0 {name=l3 lab=vgp}
 T {CONSTANT-GM CORE} 0 40 0 0 0.2 0.2 {}
 T {MB1, MB2A-D W 35 L 2: 70 um2 each for an offset near 1 % of gm, run at MR's gm/Id (about 14 /V) so gm1 follows 1/RS} 0 65 0 0 0.2 0.2 {}
@@ -119,46 +119,15 @@ C {devices/lab_pin.sym} 1400 -320 0 1 {name=l9 lab=vcas}
 N 1320 -220 1320 -205 {}
 N 1320 -205 1320 -190 {}
 C {devices/lab_pin.sym} 1320 -205 0 0 {name=l15 lab=ncas}
-C {sky130_fd_pr/res_high_po.sym} 1320 -160 0 0 {name=RCAS1 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1300 -160 0 0 {name=bRCAS1 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1380 -160 0 0 {name=RCAS2 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1360 -160 0 0 {name=bRCAS2 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1440 -160 0 0 {name=RCAS3 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1420 -160 0 0 {name=bRCAS3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 -160 0 0 {name=RCAS4 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1480 -160 0 0 {name=bRCAS4 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1560 -160 0 0 {name=RCAS5 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1540 -160 0 0 {name=bRCAS5 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 -160 0 0 {name=RCAS6 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 -160 0 0 {name=bRCAS6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 -160 0 0 {name=RCAS7 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1660 -160 0 0 {name=bRCAS7 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1740 -160 0 0 {name=RCAS8 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1720 -160 0 0 {name=bRCAS8 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 -160 0 0 {name=RCAS9 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1780 -160 0 0 {name=bRCAS9 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1860 -160 0 0 {name=RCAS10 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1840 -160 0 0 {name=bRCAS10 lab=vss}
-N 1320 -130 1380 -130 {}
-N 1380 -190 1440 -190 {}
-N 1440 -130 1500 -130 {}
-N 1500 -190 1560 -190 {}
-N 1560 -130 1620 -130 {}
-N 1620 -190 1680 -190 {}
-N 1680 -130 1740 -130 {}
-N 1740 -190 1800 -190 {}
-N 1800 -130 1860 -130 {}
-N 1860 -190 1920 -190 {}
-N 1920 -190 1920 0 {}
-T {MKR W 1 L 1: 1/20 of MSK} 2060 -250 0 0 0.2 0.2 {}
-N 2020 -410 2020 -280 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -250 0 0 {name=MKR L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 -250 0 1 {name=bMKR lab=vss}
-N 1980 -250 1980 -320 {}
-N 1980 -320 2020 -320 {}
-N 2020 -320 2100 -320 {}
-C {devices/lab_pin.sym} 2100 -320 0 1 {name=l10 lab=vbsk}
-N 2020 -220 2020 0 {}
+T {MKR W 1 L 1: 1/20 of MSK} 2460 -250 0 0 0.2 0.2 {}
+N 2420 -410 2420 -280 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -250 0 0 {name=MKR L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 -250 0 1 {name=bMKR lab=vss}
+N 2380 -250 2380 -320 {}
+N 2380 -320 2420 -320 {}
+N 2420 -320 2500 -320 {}
+C {devices/lab_pin.sym} 2500 -320 0 1 {name=l10 lab=vbsk}
+N 2420 -220 2420 0 {}
 T {START-UP} -420 -640 0 0 0.2 0.2 {}
 T {MSP L 10: weak pull-up, about 1 uA} -420 -610 0 0 0.2 0.2 {}
 T {MSD W 20 L 1: holds su low once the core runs (vgn 0.67 to 0.72 V)} -420 -150 0 0 0.2 0.2 {}
@@ -180,3 +149,34 @@ N -220 -250 -300 -250 {}
 N -300 -250 -300 -330 {}
 N -300 -330 -380 -330 {}
 N -180 -220 -180 0 {}
+C {sky130_fd_pr/res_high_po.sym} 1320 -160 0 0 {name=RCAS1 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 -160 0 0 {name=bRCAS1 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1420 -160 0 0 {name=RCAS2 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 -160 0 0 {name=bRCAS2 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1520 -160 0 0 {name=RCAS3 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 -160 0 0 {name=bRCAS3 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1620 -160 0 0 {name=RCAS4 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 -160 0 0 {name=bRCAS4 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1720 -160 0 0 {name=RCAS5 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 -160 0 0 {name=bRCAS5 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1820 -160 0 0 {name=RCAS6 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 -160 0 0 {name=bRCAS6 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1920 -160 0 0 {name=RCAS7 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 -160 0 0 {name=bRCAS7 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2020 -160 0 0 {name=RCAS8 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 -160 0 0 {name=bRCAS8 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2120 -160 0 0 {name=RCAS9 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 -160 0 0 {name=bRCAS9 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2220 -160 0 0 {name=RCAS10 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 -160 0 0 {name=bRCAS10 lab=vss}
+N 1320 -130 1420 -130 {}
+N 1420 -190 1520 -190 {}
+N 1520 -130 1620 -130 {}
+N 1620 -190 1720 -190 {}
+N 1720 -130 1820 -130 {}
+N 1820 -190 1920 -190 {}
+N 1920 -130 2020 -130 {}
+N 2020 -190 2120 -190 {}
+N 2120 -130 2220 -130 {}
+N 2220 -190 2300 -190 {}
+N 2300 -190 2300 0 {}
