@@ -3,8 +3,9 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all function schematics layout test pytest signoff plots clean
+.PHONY: all function schematics layout layout-plot test pytest signoff plots clean
 
 all: $(NETLISTS) build/cells/lna_bias.sch
 
@@ -28,9 +29,16 @@ layout: build/layout/ilmatch_core.gds
 
 build/layout/ilmatch_core.gds: layout/ilmatch_core.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		$(CURDIR)/$< $(CURDIR)/$@ < /dev/null
 	@test -s $@ || { echo "$@: not written"; exit 1; }
+
+# KLayout's Python module draws the picture from the built GDS.
+layout-plot: doc/layout.png
+
+doc/layout.png: build/layout/ilmatch_core.gds doc/plot_layout.py
+	$(LAYOUT_PYTHON) doc/plot_layout.py $< $@
 
 schematics: build/cells/lna_bias.sch
 	cp $< cells/lna_bias.sch

@@ -11,11 +11,11 @@ rsrc emf rf 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.gate) @m.xdut.xbias.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
+save v(xdut.g) @m.xdut.xbias.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
 
 * The run starts from every node at 0 V, so the start-up branch must act.
 tran 20n 40u uic
-let vgate = v(xdut.gate)
+let vgate = v(xdut.g)
 let iref = @m.xdut.xbias.xmb1.msky130_fd_pr__nfet_01v8[id]
 let isu = @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]
 wrdata startup.txt vgate iref isu

@@ -12,8 +12,8 @@ to 85 C, on 1.8 V devices only. The circuit has no logic and is on whenever the 
 ## Block diagram
 
 ```
- 50 ohm    Lg 9.3 nH            +------------------------- ilmatch_core --------------------------+
- source ---- coil ---------------| rfin --Cdc--+-- RG --> M1 --> M2 (vcas) ----------+---- drn --|-- Ld 3.7 nH -- vdd
+ 50 ohm    Lg 9.3 nH   RG 4.8   +------------------------- ilmatch_core --------------------------+
+ source ---- coil ---------------| rfin --Cdc--+--------> M1 --> M2 (vcas) ----------+---- drn --|-- Ld 3.7 nH -- vdd
                                 |             |         |   Cex g-s                |           |
                                 |   RB from vbn          +------------------- src --|-- Ls 0.7 nH -- vss
                                 |                                                  Ct, RQ      |
@@ -29,7 +29,7 @@ to 85 C, on 1.8 V devices only. The circuit has no logic and is on whenever the 
 | `lna_bias` | constant-gm core MB1 and 4 x MB2 with RS, PMOS mirror, replica MR (1/12 of M1), sink reference MKR, start-up branch | vbn vbsk vdd vss |
 | `lna_tank` | Ct MIM, RQ of 7 res_high_po units in parallel | drn vdd vss |
 | `lna_follower` | MSF (36 x 5 um) and the long-channel sink MSK | drn out vbsk vdd vss |
-| `ilmatch_core` | the five cells, M1's gate resistance and the estimated wire loads | vdd vss rfin src drn out |
+| `ilmatch_core` | the five cells, kit devices only | vdd vss rfin src drn out |
 
 The leaf cells are xschem schematics in `cells/`. `lna_bias.sch` is typed out by
 `cells/lna_bias.py` (`make schematics`), and signoff's rebuilt check holds the committed copy
@@ -64,6 +64,31 @@ The plot is made by `doc/plot_ac.py` (`make plots`) from the ac tables of that r
 
 Stretch rows: S11 at most -15 dB is met at every corner (-15.9 dB worst), and NF at most 3.5 dB
 is missed at ss_hot (3.82 dB). Every open item is listed in `signoff/pending`, which CI prints.
+
+## Layout
+
+The core is drawn by `layout/ilmatch_core.tcl`, which places the PDK's own Magic device
+generators and wires them with plain boxes (`make layout` writes
+`build/layout/ilmatch_core.gds`). `signoff/ilmatch_core.toml` checks it for DRC in KLayout and
+Magic, for LVS against the leaves and the core netlist, and simulates the extracted core on the
+ac bench.
+
+![Layout of ilmatch_core](doc/layout.png)
+
+- M1 and M2 are 48 fingers of 5 um each, side by side, and every gate finger is contacted at
+  both ends. The cascode node is one metal2 net because netgen does not merge transistors in
+  series.
+- MR is drawn from M1's finger at the edge of M1's array, inside M1's guard ring.
+- MB1 sits between two MB2 units on each side, so the core is common-centroid along its row.
+  The PMOS mirror units share one n-well and its n-tap ring, tied to vdd.
+- vss is the one substrate net. Each group of NMOS devices has its own p-tap ring, and every
+  ring is tied to vss.
+- M1's gate resistance, which neither the models nor the extraction give, is computed from
+  the drawn fingers (4.8 ohm) and sits on the board in series at rfin
+  (`benches/board.spice`).
+- The band above the transistors is left for the MIM arrays and the resistor array.
+
+The picture is drawn from the GDS by `doc/plot_layout.py` (`make layout-plot`).
 
 ## Commands
 

@@ -83,3 +83,13 @@ come from block runs in plain ngspice, without the sign-off mode of the first no
   its share). A degeneration of MSK by 12 parallel resistor units, with three strings of five
   under MKR, holds the sink under 2.4 mS in a block run but leaves 0.14 V for the MKR leg at
   ss_hot. These wait for the linearity budget of the model.
+
+## Drawn core
+
+- **Gate resistance.** From the drawn fingers M1's gate resistance is 4.8 ohm, against the
+  4.4 ohm of the first cut, because each finger end also has its mcon and 0.11 um of narrow
+  poly before the contact pad. It sits on the board in series at rfin, and the arithmetic is
+  beside it in `benches/board.spice`.
+- **Cascode node.** The extraction of the transistors gives about 44 fF from the cascode node
+  to src and as much to drn, almost all of it between neighbouring source and drain strips of
+  M1 and M2. Halving the height of the metal2 bars over the fingers took off only 4 fF.
