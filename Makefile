@@ -49,7 +49,7 @@ function: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all build/cells/ilmatch_core.spice layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff
