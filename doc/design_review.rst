@@ -4,7 +4,8 @@ Design review
 The plan was worked through by hand before design work, with concrete cases at the worst
 corner, real loads and parasitics. Each fault below was shown by its failing case. The plan
 carries every fix, and no limit of the specification was eased. The last column names the
-test or run that covers the finding now, and what is still to come.
+test or run that covers the finding now, and what is still to come. Rows R12 to R17 come from
+a second review of the bias after the first build had been measured at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -101,3 +102,50 @@ test or run that covers the finding now, and what is still to come.
        block runs, and its bench compares its noise figure with the transistors' against a
        stated difference.
      - The model, still to come.
+   * - R12
+     - With the first bias the five corners spanned 16.56 to 19.86 dB, wider than the same
+       circuit with an ideal fixed current into MR (17.40 to 19.96 dB). gm1 ran from 21.4 to
+       45.5 mS because the long, strongly inverted core set a current that M1, short and in
+       moderate inversion, turned into gm as about I^0.8.
+     - serious
+     - The core runs at MR's gm/Id (MB1 and MB2 W 35 L 2, K 4, RS one resistor unit), chosen
+       from five-corner runs of gm1 times RS.
+     - The gm1_rs row at every corner, the gain_spread_db goal, and ``make fixed-current``,
+       whose table is kept in the design notes.
+   * - R13
+     - A vcas stack of MR and an M2 slice needs two Vgs with body bias plus the PMOS leg, and
+       lost 27 % of its current at ss_cold (41 % at ss with low passives).
+     - serious
+     - MR is not in a stack. It sits under one cascode finger MRC whose gate is vcas, so MR's
+       drain follows M1's, and vcas comes from its own leg, one M2 finger over ten resistor
+       units. That leg needs one Vgs and 10 I RS (about 0.6 V) below vcas.
+     - The ac and function rows at ss_cold, ``make crossings`` and ``make operating`` (MPC's
+       Vsd and the drains of M1 and MR at every corner).
+   * - R14
+     - With a moderate-inversion core (vgn 0.62 to 0.72 V) the first detector, MSD of W/L 1,
+       could not hold su low, and MSU drew 9 to 23 uA from vgp.
+     - serious
+     - MSD is W 20 L 1.
+     - The startup row, whose figure fails when su stays above 0.2 V at 40 us, at every
+       corner and at the crossings, and the planted start-up fault.
+   * - R15
+     - Matching a long core to a short replica by gm/Id drifts at ff_cold (+8 % in a stand-in
+       core), about 2 % of it with the supply.
+     - moderate
+     - The core's size was chosen from five-corner runs, the PMOS mirror is L 2, and MR's
+       drain follows M1's through MRC.
+     - The gm1_rs row at every corner, ``make crossings``.
+   * - R16
+     - 48 gate pairs over uncontacted shared islands extract as 96 single-finger devices with
+       48 inner nets, which netgen does not merge in series, so LVS fails.
+     - serious
+     - M1 and M2 are two devices, and the cascode node between them is contacted and strapped
+       in metal.
+     - LVS of the drawn core in ``signoff/ilmatch_core.toml``, and the planted layout fault
+       that leaves the strap out.
+   * - R17
+     - The plan wrote the passive residue as RS^(1-a)/Ctot and 1.4 dB. The gain goes as
+       RS^-(1-a)/Ctot, and the match compresses it to about omega_T^0.65.
+     - minor
+     - The plan's text and the spread split are corrected.
+     - The gain_spread_db goal.

@@ -27,21 +27,13 @@ xrcas10 nc9 vss vss sky130_fd_pr__res_high_po W=1.41 L=5
 xmkr vbsk vbsk vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 .ends lna_bias_fixed
 
-* ilmatch_core with the stand-in bias, as the core is wired now
+* ilmatch_core and the board, with the stand-in bias
 .subckt ilmatch_core_fixed vdd vss rfin src drn out
 xgbias rfin g vbn vcas vss lna_gbias
-xinput gate src drn vcas vss lna_input
+xinput g src drn vcas vss lna_input
 xbias vbn vcas vbsk vdd vss lna_bias_fixed
 xtank drn vdd vss lna_tank
 xfollower drn out vbsk vdd vss lna_follower
-rgate g gate 4.4
-cwire_g g vss 15f
-cwire_src src vss 10f
-cwire_drn drn vss 25f
-cwire_out out vss 10f
-cwire_vbn vbn vss 5f
-cwire_vbsk vbsk vss 5f
-cwire_vcas vcas vss 5f
 .ends ilmatch_core_fixed
 
 * A current source into the replica's diode lets the operating-point search settle on a
@@ -50,7 +42,8 @@ cwire_vcas vcas vss 5f
 
 xdut vcore 0 rfin src drn out ilmatch_core_fixed
 vcore vdd vcore 0
-xlg rf rfin coil_lg
+xlg rf lg_end coil_lg
+rgate lg_end rfin 4.8
 xls src ls coil_ls
 vls ls 0 0
 vld vdd ld 0
