@@ -4,7 +4,8 @@ ilmatch is a 2.44 GHz low-noise amplifier for the receiver of a SKY130 wireless 
 It is an inductively degenerated common-source cascode. Its input device M1 is biased by a
 constant-gm beta multiplier referenced to the PDK's res_high_po, so gm1, and with it the input
 resistance wT·Ls, is held as the transistors move with process, supply and temperature. The
-tank resistor RQ is built of the same res_high_po unit as the bias resistor RS, so gm1·Rp
+core runs at the gm/Id of M1's replica, so the constant gm·RS that the loop sets passes to M1.
+The tank resistor RQ is built of the same res_high_po unit as the bias resistor RS, so gm1·Rp
 tracks RQ/RS. The gate, source and load coils are lumped models with Q = 10 outside the core,
 and a source follower drives the mixer's 150 fF input. The supply is 1.71 to 1.89 V, from -40
 to 85 C, on 1.8 V devices only. The circuit has no logic and is on whenever the supply is up.
@@ -17,25 +18,25 @@ to 85 C, on 1.8 V devices only. The circuit has no logic and is on whenever the 
                                 |             |         |   Cex g-s                |           |
                                 |   RB from vbn          +------------------- src --|-- Ls 0.7 nH -- vss
                                 |                                                  Ct, RQ      |
-                                |   lna_bias: beta multiplier, start-up, MR, MKR                |
+                                |   lna_bias: beta multiplier, start-up, MR, vcas leg, MKR      |
                                 |   lna_follower: MSF gate on drn, MSK sink from vbsk ----- out |--> mixer, 150 fF
                                 +---------------------------------------------------------------+
 ```
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `lna_input` | M1 (48 x 5 um, L 0.15 um), cascode M2 sharing its diffusion, Cex from gate to source | g src drn vcas vss |
-| `lna_gbias` | Cdc in series with the gate, RB from vbn, Rcas and Ccas filtering vcas, Cbn on vbn | rfin g vbn vcas vdd vss |
-| `lna_bias` | constant-gm core MB1 and 4 x MB2 with RS, PMOS mirror, replica MR (1/12 of M1), sink reference MKR, start-up branch | vbn vbsk vdd vss |
+| `lna_input` | M1 (48 x 5 um, L 0.15 um), cascode M2 of the same fingers, Cex from gate to source | g src drn vcas vss |
+| `lna_gbias` | Cdc in series with the gate, RB (10 resistor units) from vbn, Cbn on vbn, Ccas on vcas | rfin g vbn vcas vss |
+| `lna_bias` | constant-gm core MB1 and 4 x MB2 (W 35 L 2) with RS, PMOS mirror, replica MR (1/16 of M1) under its cascode finger MRC, vcas leg (one M2 finger over 10 resistor units), sink reference MKR, start-up branch | vbn vcas vbsk vdd vss |
 | `lna_tank` | Ct MIM, RQ of 7 res_high_po units in parallel | drn vdd vss |
 | `lna_follower` | MSF (36 x 5 um) and the long-channel sink MSK | drn out vbsk vdd vss |
 | `ilmatch_core` | the five cells, kit devices only | vdd vss rfin src drn out |
 
-The leaf cells are xschem schematics in `cells/`. `lna_bias.sch` is typed out by
-`cells/lna_bias.py` (`make schematics`), and signoff's rebuilt check holds the committed copy
-to the script's output. The core (`spice/ilmatch_core.spice`) and the
+The leaf cells are xschem schematics in `cells/`. The core (`spice/ilmatch_core.spice`) and the
 coils (`spice/coils.spice`) are hand-written SPICE, and the benches are plain ngspice decks in
-`benches/`, whose figures are computed from their tables by `benches/measure.py`.
+`benches/`, whose figures are computed from their tables by `benches/measure.py`. The bias
+loop's bench (`benches/loop.py`) cuts the loop at the gates of MB2 in the netlist that signoff
+supplies and reduces two injection runs to the loop gain.
 
 ## Results
 
