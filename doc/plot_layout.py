@@ -9,7 +9,7 @@ SIZE = 900
 
 # Implants, well markers and the cut arrays hide the drawing at this size, so only the wells,
 # diffusion, poly and routing metals are shown.
-SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
+SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44)}
 
 
 def main(gds, output):

@@ -14,15 +14,19 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Places a kit transistor with its lower left corner at x y (um) and records where its
-# source/drain strips and gate contact rows fall. The kit draws every strip 0.29 um wide at a
-# fixed pitch, and a pfet's n-well reaches 0.18 um past its diffusion.
+# Places a kit device with its lower left corner at x y (um). For a transistor it also records
+# where the source/drain strips and gate contact rows fall. The kit draws every strip 0.29 um
+# wide at a fixed pitch, and a pfet's n-well reaches 0.18 um past its diffusion.
 proc device {kind name x y args} {
     global dev
-    set params [dict merge [sky130::${kind}_defaults] {guard 0} $args]
+    set fet [string match *fet* $kind]
+    set params [dict merge [sky130::${kind}_defaults] [expr {$fet ? {guard 0} : {}}] $args]
     select top cell
     box position ${x}um ${y}um
-    magic::gencell sky130::$kind $name {*}$params
+    set cell [magic::gencell sky130::$kind $name {*}$params]
+    if {!$fet} {
+        return $cell
+    }
     select cell $name
     lassign [lmap v [box values] {magic::i2u $v}] x1 y1 x2 y2
     set nf [dict get $params nf]
@@ -101,7 +105,7 @@ proc gate_bar {name side height {x1 ""} {x2 ""} {doubled 1}} {
 
 # Via stack from metal "from" up to metal "to" over one box, with every metal between.
 proc stack {from to x1 y1 x2 y2} {
-    set cuts {via1 via2 via3}
+    set cuts {via1 via2 via3 via4}
     for {set level $from} {$level < $to} {incr level} {
         rect metal$level $x1 $y1 $x2 $y2
         rect [lindex $cuts [expr {$level - 1}]] [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] \
@@ -146,19 +150,18 @@ proc ring {tap x1 y1 x2 y2} {
 # Below L 0.26 um the kit contacts alternate fingers at one end only; min_allc 0 asks for every
 # finger to be contacted at both ends, which the gate resistance on the board assumes.
 set finger {w 5 l 0.15 min_allc 0}
-set row 42
-device sky130_fd_pr__nfet_01v8 MR 4 $row {*}$finger nf 4
+set input_y 42
+device sky130_fd_pr__nfet_01v8 MR 5.5 $input_y {*}$finger nf 3
 lassign [geometry MR box] mr_x1 - mr_x2
-device sky130_fd_pr__nfet_01v8 M1 [expr {$mr_x2 + 1.6}] $row {*}$finger nf 48
+device sky130_fd_pr__nfet_01v8 M1 [expr {$mr_x2 + 1.6}] $input_y {*}$finger nf 48
 lassign [geometry M1 box] m1_x1 - m1_x2
-device sky130_fd_pr__nfet_01v8 M2 [expr {$m1_x2 + 4.0}] $row {*}$finger nf 48
+device sky130_fd_pr__nfet_01v8 M2 [expr {$m1_x2 + 4.0}] $input_y {*}$finger nf 48
 lassign [geometry M2 box] m2_x1 - m2_x2
-set low [list [expr {$row + 0.74}] [expr {$row + 1.74}]]
-set high [list [expr {$row + 3.64}] [expr {$row + 4.64}]]
+set low [list [expr {$input_y + 0.74}] [expr {$input_y + 1.74}]]
+set high [list [expr {$input_y + 3.64}] [expr {$input_y + 4.64}]]
 
 lassign [bar MR 0 {*}$low] - mr_source
-lassign [bar MR 1 {*}$high] - mr_drain
-rect metal2 [expr {$mr_x1 - 1.2}] [lindex $high 0] $mr_drain [lindex $high 1]
+bar MR 1 {*}$high
 rect metal2 [expr {$mr_x1 - 2.0}] [lindex $low 0] $mr_source [lindex $low 1]
 set mr_gate_top [gate_bar MR top 1.0 [expr {$mr_x1 - 1.2}]]
 set mr_gate_bottom [gate_bar MR bottom 1.0 [expr {$mr_x1 - 1.2}]]
@@ -179,11 +182,42 @@ rect metal2 [expr {$m1_x1 + 0.3}] [lindex $high 0] [expr {$m2_x2 - 0.3}] [lindex
 set ring_bottom [expr {[lindex $m1_gate_bottom 0] - 0.7}]
 set ring_top [expr {[lindex $m1_gate_top 1] + 0.7}]
 
+# Replica cascode MRC over MR, and the vcas diode MCAS beside it, in a ring on top of M1's
+set stack_y [expr {$ring_top + 1.42}]
+device sky130_fd_pr__nfet_01v8 MRC $mr_x1 $stack_y {*}$finger nf 3
+device sky130_fd_pr__nfet_01v8 MCAS $m1_x1 $stack_y {*}$finger nf 1
+set stack_low [list [expr {$stack_y + 0.74}] [expr {$stack_y + 1.74}]]
+set stack_high [list [expr {$stack_y + 3.64}] [expr {$stack_y + 4.64}]]
+
+bar MRC 0 {*}$stack_low
+lassign [bar MRC 1 {*}$stack_high] - mrc_drain
+rect metal2 [expr {$mr_x1 - 1.2}] [lindex $stack_high 0] $mrc_drain [lindex $stack_high 1]
+set stack_gate_top [gate_bar MRC top 1.0 [expr {$mr_x1 - 0.6}] [expr {[strip MCAS 1] + 0.3}]]
+set stack_gate_bottom [gate_bar MRC bottom 1.0 [expr {$mr_x1 - 0.6}] [expr {[strip MCAS 1] + 0.3}]]
+gate_bar MCAS top 1.0
+gate_bar MCAS bottom 1.0
+
+# MCAS is a diode from its left strip; its right strip is ncas
+set x [strip MCAS 0]
+bar MCAS 0 {*}$stack_high
+rect metal2 [expr {$x - 0.2}] [lindex $stack_high 0] [expr {$x + 0.2}] [lindex $stack_gate_top 1]
+set ncas_x [expr {[right MCAS] + 0.45}]
+bar MCAS 1 {*}$stack_low
+rect metal2 [expr {[strip MCAS 1] - 0.2}] [lindex $stack_low 0] [expr {$ncas_x + 0.7}] [lindex $stack_low 1]
+set stack_ring [list [expr {$mr_x1 - 1.8}] $ring_top [expr {$ncas_x + 1.7}] \
+    [expr {[lindex $stack_gate_top 1] + 0.7}]]
+
+# nrd is MR's drain bar and MRC's source bar, joined by one jumper over the gate bars and ring
+set x [expr {$mr_x1 + 0.45}]
+landing $x $high 2 3
+landing $x $stack_low 2 3
+vertical $x [lindex $high 0] [lindex $stack_low 1]
+
 # FOLLOWER
-device sky130_fd_pr__nfet_01v8 MSF [expr {$m2_x2 + 4.6}] $row {*}$finger nf 36
+device sky130_fd_pr__nfet_01v8 MSF [expr {$m2_x2 + 4.6}] $input_y {*}$finger nf 36
 lassign [geometry MSF box] msf_x1 - msf_x2
-set out_band [list [expr {$row + 3.79}] [expr {$row + 4.59}]]
-device sky130_fd_pr__nfet_01v8 MSK [expr {$msf_x2 + 3.0}] [expr {$row + 3.56}] w 1 l 1 nf 20 botc 0
+set out_band [list [expr {$input_y + 3.79}] [expr {$input_y + 4.59}]]
+device sky130_fd_pr__nfet_01v8 MSK [expr {$msf_x2 + 3.0}] [expr {$input_y + 3.56}] w 1 l 1 nf 20 botc 0
 lassign [geometry MSK box] msk_x1 - msk_x2
 
 bar MSF 0 {*}$low
@@ -195,14 +229,15 @@ set msf_gate_bottom [gate_bar MSF bottom 1.0 [expr {$msf_x1 - 1.2}]]
 set msk_gate [gate_bar MSK top 0.6 "" [expr {$msk_x2 + 1.2}] 0]
 
 # BIAS
-set mirror {w 5 l 2 nf 16}
-set core {w 5 l 3 nf 2}
-set mirror_rows {{MPRA MPRB MPRC} {MP1 MP2 MPK}}
-set mirror_drains {MPRA vbn MPRB vbn MPRC vbn MP1 vgn MP2 vgp MPK vbsk}
+set mirror {w 5 l 2 nf 8}
+set core {w 5 l 2 nf 7}
+set mirror_rows {{MPR1 MPR2 MPR3} {MPC MP1 MP2 MPK}}
+set mirror_drains {MPR1 vbn MPR2 vbn MPR3 vbn MPC vcas MP1 vgn MP2 vgp MPK vbsk}
 set mirror_x 21
 set mirror_y 4
 
-# PMOS mirror, one row of units at a time sharing source and gate bars
+# PMOS mirror, one row of units at a time sharing source and gate bars, MP1 and MP2 in the
+# middle of the upper row
 set y $mirror_y
 foreach names $mirror_rows {
     set x $mirror_x
@@ -232,9 +267,9 @@ set mirror_top [lindex $gate_top([lindex $upper 0]) 1]
 set mirror_ring [list 6.5 [expr {$mirror_bottom - 0.7}] [expr {$mirror_right + 1.5}] [expr {$mirror_top + 0.7}]]
 
 set x [lindex $drain(MP2) 0]
-rect metal2 $x [lindex $drain_band(MP2) 0] [expr {$x + 0.6}] [lindex $gate_top(MP1) 1]
+rect metal2 $x [lindex $drain_band(MP2) 0] [expr {$x + 0.6}] [lindex $gate_top(MPC) 1]
 
-device sky130_fd_pr__pfet_01v8 MSP 8 [expr {[lindex $drain_band(MP1) 0] + 0.29}] w 0.42 l 10 nf 1
+device sky130_fd_pr__pfet_01v8 MSP 8 [expr {[lindex $drain_band(MPC) 0] + 0.29}] w 0.42 l 10 nf 1
 set msp_band [list [expr {[geometry MSP bottom] + 0.08}] [expr {[geometry MSP top] - 0.08}]]
 set msp_gate [gate_bar MSP top 0.4 "" "" 0]
 
@@ -242,7 +277,7 @@ set msp_gate [gate_bar MSP top 0.4 "" "" 0]
 set core_y [expr {[lindex $mirror_ring 3] + 3.7}]
 set core_top [expr {$core_y + 5.44}]
 device sky130_fd_pr__nfet_01v8 MSU 8 [expr {$core_top - 0.55}] w 0.42 l 1 nf 1 botc 0
-device sky130_fd_pr__nfet_01v8 MSD [expr {[right MSU] + 0.6}] [expr {$core_top - 1.13}] w 1 l 1 nf 1 botc 0
+device sky130_fd_pr__nfet_01v8 MSD [expr {[right MSU] + 0.6}] $core_y w 5 l 1 nf 4
 set x [expr {[right MSD] + 1.6}]
 foreach name {MB2A MB2B MB1 MB2C MB2D} {
     device sky130_fd_pr__nfet_01v8 $name $x $core_y {*}$core
@@ -260,8 +295,11 @@ foreach name {MB2A MB2B MB2C MB2D} {
     bar $name 0 {*}$track(ns)
     bar $name 1 {*}$track(vgp)
 }
-bar MB1 0 {*}$track(vss)
+lassign [bar MB1 0 {*}$track(vss)] - mb1_source
 lassign [bar MB1 1 {*}$track(vgn)] mb1_drain
+lassign [bar MSD 0 {*}$track(vss)] msd_source
+lassign [bar MSD 1 {*}$track(vgn)] msd_drain
+rect metal2 $msd_source [lindex $track(vss) 0] $mb1_source [lindex $track(vss) 1]
 rect metal2 $core_x1 [lindex $track(ns) 0] [expr {$core_x2 + 1.0}] [lindex $track(ns) 1]
 rect metal2 [expr {[strip MSU 1] - 0.15}] [lindex $track(vgp) 0] [expr {$core_x2 - 0.3}] [lindex $track(vgp) 1]
 set core_gate_top [gate_bar MB1 top 0.8 [expr {[strip MSD 0] + 0.15}] [expr {$core_x2 - 0.15}]]
@@ -271,15 +309,187 @@ set core_ring [list 6.5 [expr {[lindex $core_gate_bottom 0] - 0.7}] [expr {[righ
     [expr {[lindex $core_gate_top 1] + 0.7}]]
 
 set msu_gate [gate_bar MSU top 0.4 "" "" 0]
-gate_bar MSD top 0.4 "" "" 0
 set mkr_gate [gate_bar MKR top 0.4 "" "" 0]
 rect metal1 [expr {[strip MKR 0] - 0.115}] [expr {[geometry MKR top] - 0.2}] \
     [expr {[strip MKR 0] + 0.6}] [lindex $mkr_gate 1]
 
 # PASSIVES
+# Stubs of ilmatch_passives, whose origin is placed at (passive_x, passive_y), in um
+#   net   layer  x0      y0     x1      y1
+#   rfin  met4     0.00  47.06    1.60  47.86
+#   g     met4     0.00  35.80    1.60  36.60
+#   src   met4    99.40  35.20  100.00  37.00
+#   vcas  met4   144.26  37.26  145.50  38.06
+#   vss   met4   144.26  26.00  145.50  26.80
+#   vss   met4     1.50   0.00    2.30   2.80
+#   vbn   met4   134.00  12.30  135.30  13.10
+#   drn   met2    23.70   0.00   24.40   5.20
+#   vdd   met2    48.90   0.00   49.60  12.20
+#   ns    met1    35.285  0.00   35.885   3.56
+#   ncas  met1    63.635  0.00   64.235  14.50
+set passive_x 0
+set passive_y 67.0
+
+load ilmatch_passives -silent
+
+# MIM arrays
+device sky130_fd_pr__cap_mim_m3_1 ct 0 0 w 20 l 21
+device sky130_fd_pr__cap_mim_m3_1 cbn 0 0 w 20 l 20 ny 3
+device sky130_fd_pr__cap_mim_m3_1 cdc 0 0 w 20 l 20 ny 4
+device sky130_fd_pr__cap_mim_m3_1 cex 0 0 w 9 l 9
+device sky130_fd_pr__cap_mim_m3_1 ccas 0 0 w 20 l 20 ny 2
+
+# resistor array
+# The inner dummies in slots 7 and 8 put the centroid of the seven RQ units on RS in slot 5.
+set tank_slots {dummy rq rq rq rq rs rq dummy dummy rq rq dummy}
+set string_slots [concat dummy [lrepeat 10 rb] [lrepeat 10 rcas] dummy]
+device sky130_fd_pr__res_high_po_1p41 tank_row 0 0 l 5 nx [llength $tank_slots] viagl 100 viagr 100
+device sky130_fd_pr__res_high_po_1p41 string_row 0 0 l 5 nx [llength $string_slots] viagl 100 viagr 100
+
+# placement
+# Cdc faces its bottom-plate strip (rfin) to the top edge, so g reaches its top plates from RB below.
+foreach {name angle x y} {
+    ct 180 1.5 2.5  cbn 270 69.3 2.5  tank_row 0 24.6 2.5  string_row 0 24.6 13.32
+    cdc 270 1.5 26.0  cex 0 89.1 26.0  ccas 90 101.16 26.0
+} {
+    select cell $name
+    if {$angle} {rotate $angle}
+    move to ${x}um ${y}um
+}
+
+# Unit centres and head pads follow the generator's pitch (1.89 um) and heads for W 1.41, L 5.
+set unit {}
+for {set slot 0} {$slot < [llength $string_slots]} {incr slot} {
+    lappend unit [expr {24.6 + 1.535 + 1.89 * $slot}]
+}
+set heads [dict create tank_top {10.355 12.46} tank_bottom {3.36 5.465} \
+    string_top {21.175 23.28} string_bottom {14.18 16.285}]
+
+proc head_link {slot pad} {
+    global unit heads
+    lassign [dict get $heads $pad] y0 y1
+    rect m1 [expr {[lindex $unit $slot] + 0.5}] $y0 [expr {[lindex $unit $slot+1] - 0.5}] $y1
+}
+
+# Ties a head to its ring, whose li strip (vss, 0.17 um wide) starts at ring_y.
+proc ring_tie {slot y0 y1 ring_y} {
+    global unit
+    set x [lindex $unit $slot]
+    rect m1 [expr {$x - 0.3}] $y0 [expr {$x + 0.3}] $y1
+    rect mcon [expr {$x - 0.085}] $ring_y [expr {$x + 0.085}] [expr {$ring_y + 0.17}]
+}
+
+# dummies shorted to the rings
+foreach row {tank string} ring_right {48.185 67.085} {
+    set last [expr {[llength [set ${row}_slots]] - 1}]
+    foreach side {top bottom} {
+        lassign [dict get $heads ${row}_$side] y0 y1
+        rect m1 24.75 $y0 [expr {[lindex $unit 0] - 0.5}] $y1
+        rect m1 [expr {[lindex $unit $last] + 0.5}] $y0 $ring_right $y1
+    }
+}
+foreach slot [lrange [lsearch -all $tank_slots dummy] 1 end-1] {
+    ring_tie $slot 12.3 13.2 12.97
+    ring_tie $slot 2.55 3.56 2.68
+}
+
+# RQ from drn to vdd
+foreach kind $tank_slots x [lrange $unit 0 [llength $tank_slots]-1] {
+    if {$kind ne "rq"} continue
+    rect via1 [expr {$x - 0.3}] 10.75 [expr {$x + 0.3}] 12.05
+    rect via1 [expr {$x - 0.3}] 3.75 [expr {$x + 0.3}] 5.05
+}
+rect m2 [expr {[lindex $unit 1] - 0.655}] 10.6 49.6 12.2
+rect m2 48.9 0 49.6 12.2
+rect m2 23.7 3.6 [expr {[lindex $unit 10] + 0.655}] 5.2
+rect m2 23.7 0 24.4 5.2
+
+# RS from ns to vss
+set slot [lsearch $tank_slots rs]
+set x [lindex $unit $slot]
+rect m1 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 3.56
+ring_tie $slot 12.3 13.2 12.97
+
+# RB from g to vbn, head to head
+for {set slot 1} {$slot < 10} {incr slot} {
+    head_link $slot [expr {$slot % 2 ? "string_bottom" : "string_top"}]
+}
+foreach x [list [lindex $unit 1] [lindex $unit 10]] {
+    rect m1 [expr {$x - 0.3}] 23.0 [expr {$x + 0.3}] 24.85
+    rect m2 [expr {$x - 0.35}] 24.1 [expr {$x + 0.35}] 24.8
+    rect via1 [expr {$x - 0.25}] 24.2 [expr {$x + 0.25}] 24.7
+    rect via2 [expr {$x - 0.25}] 24.2 [expr {$x + 0.25}] 24.7
+}
+
+# RCAS from ncas to vss, head to head
+for {set slot 11} {$slot < 20} {incr slot} {
+    head_link $slot [expr {$slot % 2 ? "string_top" : "string_bottom"}]
+}
+set x [lindex $unit 20]
+rect m1 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 14.5
+ring_tie 11 13.44 14.3 13.5
+
+# g from RB to the top plates of Cdc and Cex
+set x [lindex $unit 1]
+rect m3 [expr {$x - 0.35}] 24.1 [expr {$x + 0.35}] 24.8
+rect via3 [expr {$x - 0.25}] 24.2 [expr {$x + 0.25}] 24.7
+rect m4 [expr {$x - 0.35}] 24.1 [expr {$x + 0.35}] 26.8
+rect m4 87.5 34.6 91.0 36.5
+
+# vbn from RB to Cbn
+# Unrelated met3 keeps 1.34 um from every MIM (capm.11), which sets this jog and the drn stack below.
+rect m3 [expr {[lindex $unit 10] - 0.35}] 24.15 68.7 24.75
+rect m3 68.1 12.3 68.7 24.75
+rect via3 68.15 12.45 68.65 12.95
+rect m4 68.1 12.35 69.8 13.05
+
+# drn to Ct
+rect m3 24.55 3.6 25.25 5.2
+rect via2 24.65 3.8 25.15 5.0
+rect via3 24.65 3.8 25.15 5.0
+rect m4 22.5 3.6 25.25 5.2
+
+# vss through rings, plates and strips
+foreach y {7.91 18.73} {
+    rect m3 23.36 [expr {$y - 0.4}] 25.0 [expr {$y + 0.4}]
+    rect m1 24.35 [expr {$y - 0.4}] 24.98 [expr {$y + 0.4}]
+    rect m2 24.35 [expr {$y - 0.4}] 25.0 [expr {$y + 0.4}]
+    rect via1 24.45 [expr {$y - 0.25}] 24.9 [expr {$y + 0.25}]
+    rect via2 24.45 [expr {$y - 0.25}] 24.9 [expr {$y + 0.25}]
+}
+rect m1 66.98 22.5 67.65 23.3
+rect m2 66.9 22.5 67.65 23.3
+rect m3 66.9 22.5 67.65 23.3
+rect via1 67.05 22.6 67.55 23.2
+rect via2 67.05 22.6 67.55 23.2
+rect via3 67.05 22.6 67.55 23.2
+rect m4 66.9 22.4 69.8 24.36
+rect m4 102.0 23.84 114.5 26.52
+
+# stubs
+foreach {net layer x0 y0 x1 y1} {
+    rfin m4 0.0 47.06 1.6 47.86
+    g m4 0.0 35.8 1.6 36.6
+    src m4 99.4 35.2 100.0 37.0
+    vcas m4 144.26 37.26 145.5 38.06
+    vss m4 144.26 26.0 145.5 26.8
+    vss m4 1.5 0.0 2.3 2.8
+    vbn m4 134.0 12.3 135.3 13.1
+    drn m2 23.7 0.0 24.4 5.2
+    vdd m2 48.9 0.0 49.6 12.2
+    ns m1 35.285 0.0 35.885 3.56
+    ncas m1 63.635 0.0 64.235 14.5
+} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $net c $layer
+}
+
+load ilmatch_core
+getcell ilmatch_passives child 0 0 parent ${passive_x}um ${passive_y}um
 
 # GUARD RINGS AND TAPS
 ring psd [expr {$mr_x1 - 1.8}] $ring_bottom [expr {$m1_x2 + 1.8}] $ring_top
+ring psd {*}$stack_ring
 ring psd [expr {$m2_x1 - 0.9}] $ring_bottom [expr {$m2_x2 + 1.8}] $ring_top
 ring psd [expr {$msf_x1 - 1.8}] $ring_bottom [expr {$msk_x2 + 1.8}] $ring_top
 ring psd {*}$core_ring
@@ -291,40 +501,70 @@ rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 +
 foreach {x -} [geometry MSK strips] {
     rect metal1 [expr {$x - 0.115}] $ring_bottom [expr {$x + 0.115}] [geometry MSK bottom]
 }
-foreach {name index} {MSU 0 MSD 1 MKR 1} {
+foreach {name index} {MSU 0 MKR 1} {
     set x [strip $name $index]
     rect metal1 [expr {$x - 0.115}] [lindex $core_ring 1] [expr {$x + 0.115}] [geometry $name bottom]
 }
 
 # WIRING
-set top_edge 56.5
 set track(src) {50.0 51.0}
 set track(out) {50.0 51.0}
 set track(drn) {51.5 53.0}
 set track(vdd) {53.5 55.0}
 set track(vbsk) {33.0 34.0}
 set track(ns_up) {35.0 36.0}
+set track(vcas_low) {38.4 39.2}
+
+# Channel under the passives, one metal4 track per net
+set channel(ns) {59.0 60.0}
+set channel(vcas) {60.5 61.5}
+set channel(vbn) {62.0 63.0}
+set channel(ncas) {63.5 64.5}
+set channel(g) {65.0 66.0}
 
 # Gate straps joining the top and bottom bars
 foreach {x bottom_bar top_bar y2} [list \
-        [expr {$mr_x1 - 1.15}] $mr_gate_bottom $mr_gate_top $top_edge \
-        [expr {$m1_x1 - 1.15}] $m1_gate_bottom $m1_gate_top $top_edge \
+        [expr {$mr_x1 - 1.15}] $mr_gate_bottom $mr_gate_top [lindex $mr_gate_top 1] \
+        [expr {$m1_x1 - 1.15}] $m1_gate_bottom $m1_gate_top [lindex $channel(g) 1] \
         [expr {$m1_x2 + 0.45}] $m1_gate_bottom $m1_gate_top [lindex $m1_gate_top 1] \
-        [expr {$m2_x2 + 0.45}] $m2_gate_bottom $m2_gate_top $top_edge \
+        [expr {$m2_x2 + 0.45}] $m2_gate_bottom $m2_gate_top [lindex $channel(vcas) 1] \
         [expr {$msf_x1 - 1.15}] $msf_gate_bottom $msf_gate_top [lindex $track(drn) 1] \
         [expr {$core_x1 - 1.15}] $core_gate_bottom $core_gate_top [lindex $core_gate_top 1] \
-        [expr {$mirror_x - 1.55}] $gate_bottom(MPRA) $gate_top(MP1) [lindex $gate_top(MP1) 1]] {
+        [expr {$mirror_x - 1.55}] $gate_bottom(MPR1) $gate_top(MPC) [lindex $gate_top(MPC) 1]] {
     landing $x $bottom_bar 2 3
     landing $x $top_bar 2 3
     vertical $x [lindex $bottom_bar 0] $y2
 }
 
-# vbn: the replica's diode and the mirror's three outputs on a spine up the left edge
+# vbn: the mirror's three outputs, MR's gate and MRC's drain on a spine up the left edge
 set x [expr {$mr_x1 - 1.15}]
-landing $x $high 2 3
-rect metal2 [expr {$x - 0.05}] [lindex $drain_band(MPRA) 0] [lindex $drain(MPRA) 0] [lindex $drain_band(MPRA) 1]
-landing $x $drain_band(MPRA) 2 3
-vertical $x [lindex $drain_band(MPRA) 0] [lindex $mr_gate_bottom 0]
+rect metal2 [expr {$x - 0.05}] [lindex $drain_band(MPR1) 0] [lindex $drain(MPR1) 0] [lindex $drain_band(MPR1) 1]
+landing $x $drain_band(MPR1) 2 3
+landing $x $stack_high 2 3
+vertical $x [lindex $drain_band(MPR1) 0] [lindex $channel(vbn) 1]
+landing $x $channel(vbn) 3 4
+
+# vcas: MPC's drain under the core to a spine left of the rings, up to the stacked gates and
+# across to M2's gate strap
+set vcas_x [expr {$mr_x1 - 2.8}]
+set x [expr {[lindex [geometry MPC box] 0] + 4.0}]
+landing $x $drain_band(MPC) 2 3
+vertical $x [lindex $drain_band(MPC) 0] [lindex $track(vcas_low) 1]
+landing $x $track(vcas_low) 3 4
+rect metal4 $vcas_x [lindex $track(vcas_low) 0] [expr {$x + 0.7}] [lindex $track(vcas_low) 1]
+landing $vcas_x $track(vcas_low) 3 4
+foreach bar [list $stack_gate_bottom $stack_gate_top] {
+    rect metal2 $vcas_x [lindex $bar 0] [expr {$mr_x1 - 0.5}] [lindex $bar 1]
+    landing $vcas_x $bar 2 3
+}
+vertical $vcas_x [lindex $track(vcas_low) 0] [lindex $channel(vcas) 1]
+landing $vcas_x $channel(vcas) 3 4
+landing [expr {$m2_x2 + 0.45}] $channel(vcas) 3 4
+
+# ncas up from MCAS's source
+landing $ncas_x $stack_low 2 3
+vertical $ncas_x [lindex $stack_low 0] [lindex $channel(ncas) 1]
+landing $ncas_x $channel(ncas) 3 4
 
 # src and drn
 foreach offset {4.0 11.5 19.0} {
@@ -339,7 +579,7 @@ foreach offset {4.0 11.5 19.0} {
 }
 landing [expr {$msf_x1 - 1.15}] $track(drn) 3 4
 rect metal4 0 [lindex $track(src) 0] [expr {$m1_x1 + 19.7}] [lindex $track(src) 1]
-rect metal4 [expr {$m2_x1 + 4.0}] [lindex $track(drn) 0] 150 [lindex $track(drn) 1]
+rect metal4 23.7 [lindex $track(drn) 0] 150 [lindex $track(drn) 1]
 
 # Follower output and supply
 set x [expr {$msf_x2 + 1.15}]
@@ -353,7 +593,7 @@ foreach offset {4.0 12.0} {
     vertical $x [lindex $low 0] [lindex $track(vdd) 1]
     landing $x $track(vdd) 3 4
 }
-rect metal4 [expr {$msf_x1 + 4.0}] [lindex $track(vdd) 0] 150 [lindex $track(vdd) 1]
+rect metal4 48.9 [lindex $track(vdd) 0] 150 [lindex $track(vdd) 1]
 
 # Mirror supply: the source bars of both rows to the n-tap ring, the ring to the supply track
 lassign $mirror_ring ring_x1 - ring_x2
@@ -364,28 +604,28 @@ foreach name [list $lower $upper] {
     stack 1 2 [expr {$ring_x2 - 0.2}] [lindex $band 0] [expr {$ring_x2 + 0.2}] [lindex $band 1]
 }
 set x [expr {$ring_x2 + 4.0}]
-set band $drain_band(MPRA)
+set band $drain_band(MPR1)
 rect metal1 $ring_x2 [lindex $band 0] [expr {$x + 0.7}] [lindex $band 1]
 landing $x $band 1 3
 vertical $x [lindex $band 0] [lindex $track(vdd) 1]
 landing $x $track(vdd) 3 4
 lassign [bar MSP 0 {*}$msp_band] msp_source
-rect metal2 $msp_source [lindex $vdd_band(MP1) 0] [expr {$msp_source + 0.4}] [lindex $msp_band 1]
+rect metal2 $msp_source [lindex $vdd_band(MPC) 0] [expr {$msp_source + 0.4}] [lindex $msp_band 1]
 
 # vgn and vgp between the mirror and the core
-set x [expr {$mirror_x + 4.0}]
+set x [expr {[lindex [geometry MP1 box] 0] + 4.0}]
 landing $x $drain_band(MP1) 2 3
 vertical $x [lindex $drain_band(MP1) 0] [lindex $core_gate_bottom 1]
 landing $x $core_gate_bottom 2 3
 set x [expr {[strip MB2C 1] - 0.35}]
-landing $x $gate_top(MP1) 2 3
-vertical $x [lindex $gate_top(MP1) 0] [lindex $track(vgp) 1]
+landing $x $gate_top(MPC) 2 3
+vertical $x [lindex $gate_top(MPC) 0] [lindex $track(vgp) 1]
 landing $x $track(vgp) 2 3
 set y [geometry MSU bottom]
 bar MSU 1 [expr {$y + 0.08}] [expr {$y + 0.34}]
 rect metal2 [expr {[strip MSU 1] - 0.2}] [lindex $track(vgp) 0] [expr {[strip MSU 1] + 0.2}] [expr {$y + 0.34}]
 
-# MB1's source to the ring, ns up the right side to the resistor
+# MB1's and MSD's sources to the ring, ns up the right side to the resistor
 set x [expr {[strip MB1 0] + 0.3}]
 set y [lindex $core_ring 3]
 landing $x $track(vss) 2 3
@@ -397,7 +637,8 @@ vertical $x [lindex $track(ns) 0] [lindex $track(ns_up) 1]
 landing $x $track(ns_up) 3 4
 rect metal4 $x [lindex $track(ns_up) 0] 140.7 [lindex $track(ns_up) 1]
 landing 140 $track(ns_up) 3 4
-vertical 140 [lindex $track(ns_up) 0] $top_edge
+vertical 140 [lindex $track(ns_up) 0] [lindex $channel(ns) 1]
+landing 140 $channel(ns) 3 4
 
 # Start-up: su from MSP's drain to MSD's drain and MSU's gate, MSP's gate to vss
 set su_band [list [expr {[lindex $mirror_ring 3] + 0.9}] [expr {[lindex $mirror_ring 3] + 1.5}]]
@@ -406,10 +647,8 @@ rect metal2 [expr {$msp_drain - 0.4}] [lindex $msp_band 0] $msp_drain [lindex $s
 set x [expr {[strip MSD 0] - 0.35}]
 rect metal2 $x [lindex $su_band 0] $msp_drain [lindex $su_band 1]
 landing $x $su_band 2 3
-set y [geometry MSD bottom]
-set band [list [expr {$y + 0.1}] [expr {$y + 0.9}]]
-bar MSD 0 {*}$band
-landing $x $band 2 3
+rect metal2 $x [lindex $track(vgn) 0] $msd_drain [lindex $track(vgn) 1]
+landing $x $track(vgn) 2 3
 vertical $x [lindex $su_band 0] [lindex $msu_gate 1]
 stack 1 3 [expr {[strip MSU 1] - 0.9}] [lindex $msu_gate 0] [expr {[strip MSU 1] - 0.3}] [lindex $msu_gate 1]
 rect metal3 [expr {[strip MSU 1] - 0.95}] [lindex $msu_gate 0] [expr {$x + 0.7}] [lindex $msu_gate 1]
@@ -420,39 +659,87 @@ vertical $x [lindex $msp_gate 0] [expr {$y + 0.2}]
 stack 1 3 $x [expr {$y - 0.2}] [expr {$x + 0.7}] [expr {$y + 0.2}]
 
 # vbsk: MPK's drain to MKR and to MSK's gate
-set x [expr {[strip MKR 0] + 0.05}]
-stack 1 3 $x [lindex $mkr_gate 0] [expr {$x + 0.6}] [lindex $mkr_gate 1]
-vertical $x [lindex $mkr_gate 0] [lindex $track(vbsk) 1]
-landing $x $track(vbsk) 3 4
-set x [expr {$mirror_right - 5.0}]
-landing $x $drain_band(MPK) 2 3
-vertical $x [lindex $drain_band(MPK) 0] [lindex $track(vbsk) 1]
-landing $x $track(vbsk) 3 4
-set x [expr {$msk_x2 + 0.45}]
-stack 1 3 $x [lindex $msk_gate 0] [expr {$x + 0.7}] [lindex $msk_gate 1]
-vertical $x [lindex $track(vbsk) 0] [lindex $msk_gate 1]
-landing $x $track(vbsk) 3 4
-rect metal4 [strip MKR 0] [lindex $track(vbsk) 0] [expr {$mirror_right - 4.3}] [lindex $track(vbsk) 1]
+set mkr_x [expr {[strip MKR 0] + 0.05}]
+stack 1 3 $mkr_x [lindex $mkr_gate 0] [expr {$mkr_x + 0.6}] [lindex $mkr_gate 1]
+vertical $mkr_x [lindex $mkr_gate 0] [lindex $track(vbsk) 1]
+landing $mkr_x $track(vbsk) 3 4
+set mpk_x [expr {$mirror_right - 5.0}]
+landing $mpk_x $drain_band(MPK) 2 3
+vertical $mpk_x [lindex $drain_band(MPK) 0] [lindex $track(vbsk) 1]
+landing $mpk_x $track(vbsk) 3 4
+set msk_x [expr {$msk_x2 + 0.45}]
+stack 1 3 $msk_x [lindex $msk_gate 0] [expr {$msk_x + 0.7}] [lindex $msk_gate 1]
+vertical $msk_x [lindex $track(vbsk) 0] [lindex $msk_gate 1]
+landing $msk_x $track(vbsk) 3 4
+rect metal4 [expr {min($mkr_x, $mpk_x)}] [lindex $track(vbsk) 0] [expr {$msk_x + 0.7}] [lindex $track(vbsk) 1]
 
 # vss: the rings of the input row tied together, the replica's source, a spine on the left edge
 foreach y [list $ring_bottom $ring_top] {
     rect metal1 [expr {$m1_x2 + 1.8}] [expr {$y - 0.115}] [expr {$msf_x1 - 1.8}] [expr {$y + 0.115}]
 }
 stack 1 2 [expr {$mr_x1 - 2.0}] [lindex $low 0] [expr {$mr_x1 - 1.6}] [lindex $low 1]
-foreach {x2 y} [list [lindex $core_ring 0] [lindex $core_ring 3] [expr {$mr_x1 - 1.8}] [expr {$row + 2.7}]] {
-    rect metal1 0.6 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    stack 1 3 0.6 [expr {$y - 0.2}] 1.4 [expr {$y + 0.2}]
+set vss_x 1.55
+foreach {x2 y} [list [lindex $core_ring 0] [lindex $core_ring 3] [expr {$mr_x1 - 1.8}] [expr {$input_y + 2.7}]] {
+    rect metal1 $vss_x [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    stack 1 3 $vss_x [expr {$y - 0.2}] [expr {$vss_x + 0.7}] [expr {$y + 0.2}]
 }
-vertical 0.6 [expr {[lindex $core_ring 3] - 0.2}] $top_edge
-stack 3 4 0.6 37.0 1.4 38.0
-rect metal4 0 37.0 1.4 38.0
-rect metal4 0 57.5 3.0 58.5
+vertical $vss_x [expr {[lindex $core_ring 3] - 0.2}] [expr {$passive_y + 0.8}]
+stack 3 4 $vss_x 37.0 [expr {$vss_x + 0.7}] 38.0
+rect metal4 0 37.0 [expr {$vss_x + 0.7}] 38.0
+
+# vss on the right: the follower's ring to the passives' right-hand stub
+set x [expr {$msk_x2 + 1.8}]
+set y [expr {$input_y + 1.5}]
+stack 1 2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 1.0}]
+rect metal2 $x $y 146.8 [expr {$y + 1.0}]
+stack 2 3 146.0 $y 146.8 [expr {$y + 1.0}]
+set turn [expr {$passive_y - 2.0}]
+vertical 146.0 $y [expr {$turn + 1.0}]
+stack 3 4 146.0 $turn 146.8 [expr {$turn + 1.0}]
+rect metal4 146.0 $turn 146.8 [expr {$passive_y + 26.8}]
+rect metal4 144.26 [expr {$passive_y + 26.0}] 146.8 [expr {$passive_y + 26.8}]
+
+# PASSIVE STUBS
+# drn, ns, vdd and ncas have met1 or met2 stubs on the bottom edge, reached in metal3 from their
+# tracks.
+stack 3 4 $vss_x $passive_y [expr {$vss_x + 0.7}] [expr {$passive_y + 0.8}]
+foreach {x from band} [list 23.7 2 $track(drn) 35.285 1 $channel(ns) \
+        48.9 2 $track(vdd) 63.635 1 $channel(ncas)] {
+    set width [expr {$from == 1 ? 0.6 : 0.7}]
+    stack 3 4 $x [expr {[lindex $band 0] + 0.1}] [expr {$x + $width}] [expr {[lindex $band 1] - 0.1}]
+    rect metal3 $x [lindex $band 0] [expr {$x + $width}] [expr {$passive_y + 0.8}]
+    stack $from 3 $x $passive_y [expr {$x + $width}] [expr {$passive_y + 0.8}]
+}
+rect metal4 $ncas_x [lindex $channel(ncas) 0] 64.235 [lindex $channel(ncas) 1]
+rect metal4 35.285 [lindex $channel(ns) 0] 140.7 [lindex $channel(ns) 1]
+
+# g up the left edge to its stub on Cdc's top plates
+landing [expr {$m1_x1 - 1.15}] $channel(g) 3 4
+rect metal4 0 [lindex $channel(g) 0] [expr {$m1_x1 - 0.45}] [lindex $channel(g) 1]
+rect metal4 0 [lindex $channel(g) 0] 1.1 [expr {$passive_y + 36.6}]
+
+# vbn up beside Cbn, vcas up the right edge
+rect metal4 [expr {$mr_x1 - 1.15}] [lindex $channel(vbn) 0] 135.1 [lindex $channel(vbn) 1]
+rect metal4 134.3 [lindex $channel(vbn) 0] 135.1 [expr {$passive_y + 13.1}]
+rect metal4 $vcas_x [lindex $channel(vcas) 0] 148.0 [lindex $channel(vcas) 1]
+rect metal4 147.2 [lindex $channel(vcas) 0] 148.0 [expr {$passive_y + 38.06}]
+rect metal4 144.26 [expr {$passive_y + 37.26}] 148.0 [expr {$passive_y + 38.06}]
+
+# src reaches its stub between Cex and Ccas from above, so it crosses in metal5
+set y [expr {$passive_y + 36.4}]
+stack 4 5 98.8 $y 100.4 [expr {$y + 1.6}]
+stack 4 5 26.9 49.4 28.5 51.0
+rect metal5 26.9 49.4 28.5 58.0
+rect metal5 26.9 56.4 100.4 58.0
+rect metal5 98.8 56.4 100.4 [expr {$y + 1.6}]
+set rfin_y [expr {$passive_y + 47.06}]
+rect metal4 0 $rfin_y 1.0 [expr {$rfin_y + 0.8}]
 
 # PORTS
 foreach {name x1 y1 x2 y2} [list \
         vdd 149 [lindex $track(vdd) 0] 150 [lindex $track(vdd) 1] \
         vss 0 37.0 1 38.0 \
-        rfin 0 57.5 1 58.5 \
+        rfin 0 $rfin_y 1 [expr {$rfin_y + 0.8}] \
         src 0 [lindex $track(src) 0] 1 [lindex $track(src) 1] \
         drn 149 [lindex $track(drn) 0] 150 [lindex $track(drn) 1] \
         out 149 [lindex $track(out) 0] 150 [lindex $track(out) 1]] {
