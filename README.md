@@ -78,15 +78,28 @@ ac bench.
 - M1 and M2 are 48 fingers of 5 um each, side by side, and every gate finger is contacted at
   both ends. The cascode node is one metal2 net because netgen does not merge transistors in
   series.
-- MR is drawn from M1's finger at the edge of M1's array, inside M1's guard ring.
+- MR is three of M1's fingers at the edge of M1's array, inside M1's guard ring. MRC is
+  stacked above it in a ring of its own, with MCAS, the finger that sets vcas, beside it. nrd
+  between MR and MRC is one contacted net, for the same reason as the cascode node.
 - MB1 sits between two MB2 units on each side, so the core is common-centroid along its row.
-  The PMOS mirror units share one n-well and its n-tap ring, tied to vdd.
+  The seven PMOS mirror units share one n-well and its n-tap ring, tied to vdd. MP1 and MP2 are
+  neighbours in the middle of the upper row, between MPC and MPK, and MPR1 to MPR3 fill the
+  lower row.
 - vss is the one substrate net. Each group of NMOS devices has its own p-tap ring, and every
   ring is tied to vss.
 - M1's gate resistance, which neither the models nor the extraction give, is computed from
   the drawn fingers (4.8 ohm) and sits on the board in series at rfin
   (`benches/board.spice`).
-- The band above the transistors is left for the MIM arrays and the resistor array.
+- The MIM arrays and the resistor array form one subcell, `ilmatch_passives`, placed above the
+  transistors. Each of its nets ends on a labelled stub, and a channel of metal4 tracks
+  between the two bands takes the nets to their stubs. src reaches Cex between Cex and Ccas,
+  so it crosses over in metal5.
+
+The core measures 150 x 112.7 um. `signoff run signoff/ilmatch_core.toml` finds no DRC
+violation in either tool, matches 56 devices and 6 ports in LVS, and catches the planted
+fault (the cascode strap left out) in LVS. The ac bench on the extracted core meets gain_drawn
+at every corner, with 16.87 dB at worst (ss_cold). The extracted capacitances and the figures
+at each corner are in the design notes, under "Drawn core".
 
 The picture is drawn from the GDS by `doc/plot_layout.py` (`make layout-plot`).
 

@@ -4,8 +4,8 @@
 
 We sized from the three expressions of the specification with f0 = 2.44 GHz
 (w0 = 1.533e10 rad/s) and Rs = 50 ohm, then set the coils by simulation of the ac bench at tt.
-Every figure in these notes is from the schematic. Bench figures are from
-`signoff run signoff/ilmatch.toml` unless a `signoff sim` run is named beside them.
+Every figure in these notes is from the schematic, except under "Drawn core". Bench figures
+are from `signoff run signoff/ilmatch.toml` unless a `signoff sim` run is named beside them.
 
 - **Input network.** An AC run of M1 alone (46 x 5 um at 1.5 mA, drain at 1.0 V), scaled to
   48 fingers, gives Cgs = 182 fF and Cgd = 102 fF. With Cex of 167 fF (9 x 9 um MIM) and 15 fF of gate wire,
@@ -86,10 +86,44 @@ come from block runs in plain ngspice, without the sign-off mode of the first no
 
 ## Drawn core
 
+Figures in this section come from `signoff run signoff/ilmatch_core.toml`, which simulates the
+ac bench on the extracted core (capacitance only), unless a copy of one of its decks is named.
+
 - **Gate resistance.** From the drawn fingers M1's gate resistance is 4.8 ohm, against the
   4.4 ohm of the first cut, because each finger end also has its mcon and 0.11 um of narrow
   poly before the contact pad. It sits on the board in series at rfin, and the arithmetic is
   beside it in `benches/board.spice`.
-- **Cascode node.** The extraction of the transistors gives about 44 fF from the cascode node
-  to src and as much to drn, almost all of it between neighbouring source and drain strips of
-  M1 and M2. Halving the height of the metal2 bars over the fingers took off only 4 fF.
+- **Cascode node.** The node carries 104 fF of wiring capacitance, inside its 150 fF budget.
+  Almost all of it lies between neighbouring source and drain strips of M1 and M2. Halving the
+  height of the metal2 bars over the fingers took off only 4 fF.
+
+  | Neighbour | Capacitance |
+  |---|---|
+  | src | 43.6 fF |
+  | drn | 43.5 fF |
+  | g | 7.9 fF |
+  | vcas | 7.7 fF |
+  | vss | 1.0 fF |
+
+- **Gate node.** g carries 204 fF of wiring capacitance. 145 fF of it lies across Cdc's plates
+  to rfin, where it only adds to Cdc. The rest, 59 fF, is 28 fF to vss, 19 fF to src, 8 fF to
+  the cascode node and 5 fF to other nets. Cutting the extracted net in two puts 38 fF on
+  M1's side (gate bars, straps and poly) and 166 fF on the passives' side, where the metal4
+  run up the left edge adds 5 fF to vss.
+- **Input match.** The drawn core loses up to 1.7 dB of gain (at ss_cold) and most of its
+  match margin. At tt Zin at 2.44 GHz is 47.9 + j21.8 ohm, so the input now resonates below
+  the band, and S11 rises to -10.1 dB at ss_cold. A copy of the tt deck without g's wiring
+  capacitance gives -18.1 dB, and one without the 34 fF from rfin to vss (Cdc's bottom plates
+  over the substrate) gives -15.0 dB. The coils or Cex have to be set again on the extracted
+  core.
+
+  | Corner | Gain, drawn | Gain, schematic | S11, drawn | S11, schematic |
+  |---|---|---|---|---|
+  | tt | 18.27 dB | 19.18 dB | -11.8 dB | -20.9 dB |
+  | ss_cold | 16.87 dB | 18.61 dB | -10.1 dB | -19.6 dB |
+  | ss_hot | 17.37 dB | 19.10 dB | -10.5 dB | -20.3 dB |
+  | ff_cold | 18.99 dB | 19.23 dB | -15.3 dB | -14.0 dB |
+  | ff_hot | 18.33 dB | 18.73 dB | -14.0 dB | -15.5 dB |
+
+  S11 is the worst from 2.40 to 2.48 GHz. The schematic figures are from
+  `signoff sim signoff/ilmatch.toml ac` at each corner.
