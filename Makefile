@@ -51,22 +51,25 @@ test: pytest signoff
 # printed for one bench at one corner.
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := ss_low_passives ff_high_passives ss_high_supply_hot ff_low_supply_cold
-BENCHES := function ac noise startup stability power loop operating
+BENCHES := function ac noise startup stability power loop
 
 records: crossings fixed-current operating
 
-crossings: all
+crossings: all layout
 	@mkdir -p build/records
 	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
 		signoff sim benches/records.toml $$bench --corner $$corner > build/records/run.log 2>&1 || \
 			{ cat build/records/run.log; exit 1; }; \
 		grep "^$$bench $$corner:" build/records/run.log; \
-	done; done | tee build/records/crossings.txt
+	done; signoff sim benches/records.toml operating --corner $$corner --schematic > build/records/run.log 2>&1 || \
+		{ cat build/records/run.log; exit 1; }; \
+	grep "^operating $$corner:" build/records/run.log; \
+	done | tee build/records/crossings.txt
 
 fixed-current: all
 	@mkdir -p build/records
 	@for corner in $(CORNERS); do for bench in ac fixed; do \
-		signoff sim benches/records.toml $$bench --corner $$corner > build/records/run.log 2>&1 || \
+		signoff sim benches/records.toml $$bench --corner $$corner --schematic > build/records/run.log 2>&1 || \
 			{ cat build/records/run.log; exit 1; }; \
 		grep "^$$bench $$corner:" build/records/run.log; \
 	done; done | tee build/records/fixed_current.txt
@@ -74,7 +77,7 @@ fixed-current: all
 operating: all
 	@mkdir -p build/records
 	@for corner in $(CORNERS); do \
-		signoff sim benches/records.toml operating --corner $$corner > build/records/run.log 2>&1 || \
+		signoff sim benches/records.toml operating --corner $$corner --schematic > build/records/run.log 2>&1 || \
 			{ cat build/records/run.log; exit 1; }; \
 		grep "^operating $$corner:" build/records/run.log; \
 	done | tee build/records/operating.txt

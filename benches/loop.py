@@ -66,7 +66,8 @@ def net_is(net, name):
 
 
 def cut_loop(text):
-    """Move the gates of the NMOS between vgn and vgp onto a new net, and place the injection.
+    """Move the gates on vgn of the NMOS whose channel ends on vgp onto a new net, and place
+    the injection.
 
     Returns the new netlist, the cell that holds the loop and its two nets (driven, cut).
     """
@@ -80,8 +81,9 @@ def cut_loop(text):
             cell = words[1]
             continue
         if words[0][0] in "xX" and len(words) > 5 and "nfet" in words[5]:
-            drain, gate = words[1], words[2]
-            if net_is(gate, DRIVEN) and net_is(drain, GATE):
+            # An extracted finger may list its drain and source either way round.
+            gate, channel = words[2], (words[1], words[3])
+            if net_is(gate, DRIVEN) and any(net_is(net, GATE) for net in channel):
                 if driven not in (None, gate):
                     raise NetlistError(f"loop gates on two nets, {driven} and {gate}")
                 driven, holder = gate, cell

@@ -36,10 +36,12 @@ def test_cut_places_the_injection_inside_the_cell_that_holds_the_loop():
     assert ".subckt lna_tank" in lines[first_end + 1]
 
 
-def test_cut_of_a_flat_extracted_core():
+def test_cut_of_a_flat_extracted_core_with_fingers_either_way_round():
     netlist, holder, driven, cut = loop.cut_loop(case("core_flat_cut.spice"))
     assert (holder, driven) == ("ilmatch_core", "xbias_vgn")
-    assert netlist.count("xbias_vgn_loop xbias_ns") == 2
+    assert "X0 xbias_vgp xbias_vgn_loop xbias_ns" in netlist
+    assert "X2 xbias_ns xbias_vgn_loop xbias_vgp" in netlist
+    assert "X1 xbias_vgn xbias_vgn vss" in netlist
     assert loop.instance_path(holder, "") == "xdut."
 
 
