@@ -3,6 +3,8 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all function layout layout-plot test pytest signoff plots records crossings fixed-current operating clean
