@@ -38,9 +38,9 @@ a second review of the bias after the first build had been measured at every cor
        range of 1.5 to 2.6 dB, and fails the 3 dB spread.
      - serious
      - The constant-gm core uses L of at least 0.5 um and at least 15 um² per device, and a
-       PMOS mirror feeds the replica MR, a 1/12 slice of M1.
-     - gain_mismatch (20 samples, 0.77 dB range) and the gain_spread_db goal, which is still
-       open for its corner part.
+       PMOS mirror feeds the replica MR, a 1/16 slice of M1 (1/12 in the first build).
+     - gain_mismatch (20 samples, 1.0 dB range on the extracted core) and the gain_spread_db
+       goal (1.16 dB).
    * - R4
      - A model current of g1 v + g3 v³ alone misses second-order mixing through Ls and the
        follower's clipping, so the model IIP3 reads 2 to 9 dB optimistic.
@@ -77,8 +77,8 @@ a second review of the bias after the first build had been measured at every cor
        times at ff_cold, and the old detuning rule allowed -7 dB of S11.
      - moderate
      - Qin is 1.2, Re(Zin) is budgeted at 41 to 63 ohm and the detuning rule is 1/(6 Qin).
-     - The s11 row at every corner (Re(Zin) 45.6 to 62.5 ohm, S11 -15.9 dB worst). The
-       crossing runs are still to come.
+     - The s11 row at every corner (-17.1 dB worst on the extracted core), and ``make
+       crossings`` (-17.5 dB worst at the four crossings).
    * - R9
      - A function bench that runs a 12 us ramp at a picosecond step takes 5 to 10 minutes per
        corner.
@@ -92,8 +92,9 @@ a second review of the bias after the first build had been measured at every cor
      - serious
      - 5 um fingers contacted at both ends, and their resistance (4.4 ohm) in the core
        netlist, in both the noise and the match. The extracted simulation must keep it.
-     - The nf and s11 rows. At ss_hot NF reads 3.47 dB without RG, 3.82 dB with 4.4 ohm and
-       4.38 dB with 12 ohm. The extracted part waits for the layout.
+     - The nf and s11 rows. In the first build NF at ss_hot read 3.47 dB without RG,
+       3.82 dB with 4.4 ohm and 4.38 dB with 12 ohm. The drawn fingers give 4.8 ohm, which
+       sits on the board in series at rfin, and the extracted core reads 3.83 dB at ss_hot.
    * - R11
      - A model with noise from the coils and M1's drain alone reads about 1 dB optimistic
        (F 1.74 against 2.25 at tt), and no row compares its noise figure.

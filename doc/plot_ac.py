@@ -32,7 +32,7 @@ def main(output):
     match_axis.set_ylabel("S11 (dB)")
     match_axis.set_xlabel("frequency (GHz)")
     gain_axis.legend(fontsize=8, ncol=3)
-    gain_axis.set_title("ilmatch schematic, ac bench of signoff run signoff/ilmatch.toml",
+    gain_axis.set_title("ilmatch extracted core, ac bench of signoff run signoff/ilmatch.toml",
                         fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)

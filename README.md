@@ -40,31 +40,46 @@ supplies and reduces two injection runs to the loop gain.
 
 ## Results
 
-All figures are from the schematic (first cut, no layout), from the run
-`signoff run signoff/ilmatch.toml`. Worst means the worst of the five corners. Mismatch is 20
-fixed-seed samples at tt on the ac bench.
+All figures are from the extracted core (capacitance only, with M1's gate resistance on the
+board), from the run `signoff run signoff/ilmatch.toml`. Worst means the worst of the five
+corners. Mismatch is 20 fixed-seed samples at tt on the ac bench.
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| function_tt, transient gain from power-up | at least 11 dB | 18.7 dB | | met |
-| function, every corner | at least 11 dB | 18.7 dB | 16.6 dB (ss_cold) | met |
-| gain at 2.44 GHz | at least 11 dB | 18.7 dB | 16.6 dB (ss_cold) | met |
-| gain over mismatch | at least 11 dB | | 18.5 dB (sample 8) | met |
-| gain spread over corners and mismatch | at most 3 dB | | 3.30 dB | missed, pending |
-| S11, 2.40 to 2.48 GHz | at most -10 dB | -23.9 dB | -15.9 dB (ff_cold) | met |
-| noise figure at 2.44 GHz | at most 4.5 dB | 2.88 dB | 3.82 dB (ss_hot) | met |
+| function_tt, transient gain from power-up | at least 11 dB | 18.53 dB | | met |
+| function, every corner | at least 11 dB | 18.53 dB | 17.76 dB (ss_cold) | met |
+| gain at 2.44 GHz | at least 11 dB | 18.55 dB | 17.81 dB (ss_cold) | met |
+| gain over mismatch | at least 11 dB | | 17.97 dB (sample 11) | met |
+| gain spread over corners and mismatch | at most 3 dB | | 1.16 dB | met |
+| S11, 2.40 to 2.48 GHz | at most -10 dB | -22.2 dB | -17.1 dB (ss_cold) | met |
+| noise figure at 2.44 GHz | at most 4.5 dB | 2.98 dB | 3.83 dB (ss_hot) | met |
 | bias settling 2 us after a 10 us ramp | at most 5 % | under 0.001 % | under 0.001 % | met |
-| stability, least mu from 0.1 to 20 GHz | at least 1 | 1.43 | 1.34 (ss_cold) | met |
-| power at typical | at most 10 mW | 6.00 mW | | met |
+| stability, least mu from 0.1 to 20 GHz | at least 1 | 1.30 | 1.24 (ss_cold) | met |
+| power at typical | at most 10 mW | 6.46 mW | | met |
 | IIP3 (model) | at least -10 dBm | | | model not built |
 | model against transistors | at most 1 dB | | | model not built |
+
+Rows of our own in the same run:
+
+| Row | Limit | tt | Range over the corners |
+|---|---|---|---|
+| gm1 times RS | 0.95 to 1.05 times tt (42.33 to 46.79) | 44.56 | 42.64 (ss_cold) to 46.22 (ss_hot) |
+| bias loop, return ratio at DC | at most 0.8 | 0.556 | 0.543 to 0.574 |
+| bias loop, peak return ratio | at most 0.9 | 0.556 | 0.543 to 0.574 |
+| bias loop, phase margin | at least 45 degrees | 180 (never reaches 1) | 180 |
+
+`signoff run signoff/ilmatch_core.toml` holds the drawn core to zero DRC errors in KLayout and
+Magic, an LVS match and the gain of the extracted core at every corner (gain_drawn, the same
+figures as the gain row above).
 
 ![Gain and S11 at the five corners](doc/ac_corners.png)
 
 The plot is made by `doc/plot_ac.py` (`make plots`) from the ac tables of that run.
 
-Stretch rows: S11 at most -15 dB is met at every corner (-15.9 dB worst), and NF at most 3.5 dB
-is missed at ss_hot (3.82 dB). Every open item is listed in `signoff/pending`, which CI prints.
+Stretch rows: S11 at most -15 dB is met at every corner (-17.1 dB worst), and NF at most 3.5 dB
+is missed at ss_hot (3.83 dB). Every open item is listed in `signoff/pending`, which CI prints.
+The runs kept outside CI (the crossings, the operating points and the comparison with a fixed
+bias current, `make records`) are in `doc/design_notes.md`.
 
 ## Layout
 
@@ -91,6 +106,9 @@ ac bench.
 - M1's gate resistance, which neither the models nor the extraction give, is computed from
   the drawn fingers (4.8 ohm) and sits on the board in series at rfin
   (`benches/board.spice`).
+- The resistor array holds every res_high_po unit in one orientation: RS sits in the tank row
+  with the seven RQ units placed so that their centroid falls on it, and RB and RCAS share a
+  second row, with dummies at the row ends.
 - The MIM arrays and the resistor array form one subcell, `ilmatch_passives`, placed above the
   transistors. Each of its nets ends on a labelled stub, and a channel of metal4 tracks
   between the two bands takes the nets to their stubs. src reaches Cex between Cex and Ccas,
@@ -99,8 +117,8 @@ ac bench.
 The core measures 150 x 112.7 um. `signoff run signoff/ilmatch_core.toml` finds no DRC
 violation in either tool, matches 56 devices and 6 ports in LVS, and catches the planted
 fault (the cascode strap left out) in LVS. The ac bench on the extracted core meets gain_drawn
-at every corner, with 16.87 dB at worst (ss_cold). The extracted capacitances and the figures
-at each corner are in the design notes, under "Drawn core".
+at every corner, with 17.81 dB at worst (ss_cold). The extracted capacitances, and the coils
+set again on the extracted core, are in the design notes, under "Drawn core".
 
 The picture is drawn from the GDS by `doc/plot_layout.py` (`make layout-plot`).
 
@@ -115,13 +133,24 @@ The tests, pytest on the measurement code and then `signoff run` on each configu
 
     make test
 
+The layout, its picture and the plot of the ac tables:
+
+    make layout layout-plot plots
+
+The runs kept outside CI, each writing what signoff printed into `build/records/`: the
+crossings of the specification's ranges on the extracted core, the device operating points on
+the schematic, and the ac bench against an ideal fixed bias current:
+
+    make crossings operating fixed-current
+
 CI runs `.ci/run`, which installs pytest and matplotlib in a virtual environment under
-`build/`, builds the netlists and calls `make test`.
+`build/`, builds the netlists and the layout, and calls `make test`.
 
 ## Tools
 
 - `signoff`, the sign-off command of this machine, which simulates every bench at the five
   corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is
   signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-- ngspice 45, xschem and the sky130A PDK under `$PDK_ROOT`.
-- Python 3 with NumPy, and pytest for the tests.
+- ngspice 45, xschem, Magic, KLayout and the sky130A PDK under `$PDK_ROOT`.
+- Python 3 with NumPy, pytest for the tests, and the klayout module of `$PYTHON_EXE` for the
+  layout picture.

@@ -2,7 +2,8 @@
 
 ## First-cut sizing at tt
 
-We sized from the three expressions of the specification with f0 = 2.44 GHz
+This section and the next describe the first build, before the bias was reworked and the core
+was drawn. We sized from the three expressions of the specification with f0 = 2.44 GHz
 (w0 = 1.533e10 rad/s) and Rs = 50 ohm, then set the coils by simulation of the ac bench at tt.
 Every figure in these notes is from the schematic, except under "Drawn core". Bench figures
 are from `signoff run signoff/ilmatch.toml` unless a `signoff sim` run is named beside them.
@@ -27,9 +28,118 @@ are from `signoff run signoff/ilmatch.toml` unless a `signoff sim` run is named 
 
 ## Noise at ss_hot
 
-`signoff sim signoff/ilmatch.toml noise --corner ss_hot` gives NF = 3.82 dB against the
-4.5 dB row. The same run with RG shorted gives 3.47 dB, and with RG = 12 ohm (fingers
+In the first build `signoff sim signoff/ilmatch.toml noise --corner ss_hot` gave NF = 3.82 dB against the
+4.5 dB row. The same run with RG shorted gave 3.47 dB, and with RG = 12 ohm (fingers
 contacted at one end) 4.38 dB.
+
+## Constant-gm bias, second design
+
+The beta multiplier holds gm(MB1)·RS. That constant passes to M1 only if MB1 and M1's replica
+MR run at the same gm/Id, and only if MR sees M1's drain voltage. The first build broke both
+rules, so gm1 followed the core current and the bias widened the gain spread.
+
+- **Core.** MB1 and the four MB2 units are W 35 L 2 (7 fingers of 5 um, 70 um² each), K = 4,
+  and RS is one unit of the RQ resistor (1.43 kohm at tt, 69 mV across it). At tt MB1 carries
+  48.3 uA and runs near MR's gm/Id. The size was chosen from five-corner runs of gm1 times RS
+  in scratch decks that load signoff's header and `.spiceinit` (not kept). Core widths from
+  20 to 60 um at L 0.5, 1 and 2 um, and K of 2, 4 and 8, all left about ±5 % of spread. L 2
+  with W 35 to 40 had the narrowest span once the drain voltages below were fixed.
+- **Replica.** MR is three of M1's fingers, so M1 runs at 16 times MR. It sits under MRC,
+  three of M2's fingers whose gate is vcas, and MR's gate is on MRC's drain (vbn). MR's drain
+  then sits where M1's does, because both hang below a cascode finger at the same current
+  density. MR's leg needs only MR's Vgs below the PMOS mirror.
+- **Cascode bias.** vcas comes from its own leg: one M2 finger (MCAS) as a diode over RCAS, ten
+  units of the RS resistor in series, fed by one PMOS unit. M1's drain therefore sits near
+  10 I·RS (0.52 to 0.72 V over the corners), with the body effect of M2 matched by MCAS. At
+  1.71 V the PMOS unit of this leg has 0.19 to 0.32 V across it and gives some of its current
+  away, which moves M1's drain by up to 90 mV between 1.71 and 1.89 V.
+- **PMOS mirror.** Seven units of W 40 L 2 (8 fingers of 5 um). L 4 at twice the width moved
+  gm1 times RS by under 0.3 % at every corner, so L 2 was kept for its area. An lvt mirror was
+  worse (+6.8 % at ff_cold), because it left MB2's drain far above MB1's.
+- **Start-up.** MSD is W 20 L 1 (R14). Once the core runs MSU passes under 3 pA at every
+  corner and crossing (`make operating`, `make crossings`, schematic).
+- **gm1_rs.** The ac bench prints gm1 times RS. gm1 is taken as the stage uses it: the
+  small-signal source current of M1 over its gate-source voltage at 1 MHz. It reads about
+  7 % below the model's gm (44.1 against 47.5 at tt, schematic), because M1's output
+  conductance acts through the cascode node, and that is the transconductance that sets
+  Re(Zin) and the gain. RS comes from a copy of the resistor unit on the bench. A row of our
+  own holds it within 0.95 to 1.05 times its figure at tt on the extracted core (44.56).
+
+Three recorded attempts led to this bias, each judged on gm1 times RS (model gm, schematic,
+scratch decks) over the five corners:
+
+| Attempt | gm1·RS against tt | Cause of the spread |
+|---|---|---|
+| Core W 40 L 2 at MR's gm/Id, MR a plain diode, vcas from an MR finger under an M2 finger (the plan's leg) | 0.950 to 1.051 | the vcas leg starves at ss_cold (vcas 1.647 V on a 1.71 V supply), which puts M1's drain 49 mV under MR's |
+| The same vcas leg at half the current density (two fingers each) | 0.943 to 1.053 | M1's drain sits 60 to 75 mV under MR's at every corner |
+| MR under MRC, vcas from MCAS over 8 resistor units | 0.965 to 1.037 (1 MHz figure 0.965 to 1.057) | kept, with 10 units and W 35 for the 1 MHz figure |
+
+The chosen bias reads 0.968 to 1.047 on the schematic and 0.957 to 1.037 on the extracted
+core (`signoff run signoff/ilmatch.toml`, gm1_rs row).
+
+### Against an ideal fixed current
+
+`make fixed-current` runs the ac bench on the schematic twice at each corner: once as built,
+and once with the PMOS mirror replaced by ideal sources that give MR, the vcas leg and MKR
+their tt currents (`benches/records/fixed_current.sp`). The ideal sources are a measuring
+instrument and no part of the IP. Both columns are from the schematic without wire loads and
+with the coils set for the extracted core, which is why S11 reads high at ff_cold here.
+
+| Corner | Gain, constant gm | Gain, fixed current | gm1·RS, constant gm | gm1·RS, fixed current |
+|---|---|---|---|---|
+| tt | 18.58 dB | 18.59 dB | 44.08 | 44.23 |
+| ss_cold | 18.57 dB | 20.19 dB | 42.69 | 55.92 |
+| ss_hot | 19.04 dB | 19.27 dB | 46.16 | 47.84 |
+| ff_cold | 18.32 dB | 18.29 dB | 44.78 | 44.57 |
+| ff_hot | 17.86 dB | 16.38 dB | 43.46 | 33.94 |
+| Span | 1.18 dB | 3.81 dB | 0.965 to 1.047 | 0.767 to 1.264 |
+
+The constant-gm bias now narrows the corner spread to a third of the fixed current's. The first
+build's bias had widened it (3.30 dB against 2.56 dB).
+
+### Bias loop
+
+`benches/loop.py` cuts the beta multiplier at the gates of MB2 in the netlist that signoff
+supplies (schematic or extracted) and reduces a voltage and a current injection at the cut to
+the return ratio T. The loop is positive feedback: T is -0.56 at DC, its magnitude falls
+from there and never reaches 1 from 1 Hz to 10 GHz, so no phase margin point exists and the
+bench prints 180 degrees. On the extracted core |T| at DC is 0.543 (ss_cold) to 0.574
+(ff_hot) and 0.533 to 0.570 at the crossings.
+
+### Crossings
+
+`make crossings` runs every bench once on the extracted core at the four crossings of the
+specification's ranges, from 0 V for the start-up, and the device operating points on the
+schematic. Every row of the specification holds at each of them.
+
+| Crossing | Gain | S11 | NF | mu | Start-up | Power | gm1·RS against tt |
+|---|---|---|---|---|---|---|---|
+| ss, low passives, 1.71 V, -40 C | 18.03 dB | -19.5 dB | 2.38 dB | 1.31 | under 0.001 % | 6.05 mW | 0.943 |
+| ff, high passives, 1.89 V, -40 C | 18.74 dB | -17.5 dB | 2.44 dB | 1.31 | under 0.001 % | 4.91 mW | 1.035 |
+| ss, 1.89 V, 85 C | 18.63 dB | -18.2 dB | 3.75 dB | 1.25 | under 0.001 % | 6.68 mW | 1.062 |
+| ff, 1.71 V, -40 C | 18.47 dB | -18.4 dB | 2.14 dB | 1.38 | under 0.001 % | 6.22 mW | 0.992 |
+
+gm1 times RS leaves its ±5 % window at two crossings. At ss with low passives RS is low while
+the slow devices need more overdrive, and at ss, 1.89 V and 85 C MRC falls out of saturation
+(Vds 84 mV against a Vdsat of 136 mV, because vcas rises to 1.62 V), so MR's drain no longer
+follows M1's. Every binding row still holds there, and the item stays in `signoff/pending`.
+
+### Follower
+
+MSF's current and gm at every corner (`make operating`, schematic):
+
+| Corner | I(MSF) | gm(MSF) | gm(MSK) |
+|---|---|---|---|
+| tt | 0.93 mA | 16.3 mS | 2.42 mS |
+| ss_cold | 0.65 mA | 13.9 mS | 2.49 mS |
+| ss_hot | 0.89 mA | 13.8 mS | 1.90 mS |
+| ff_cold | 0.95 mA | 21.0 mS | 3.14 mS |
+| ff_hot | 1.22 mA | 18.0 mS | 2.29 mS |
+
+MSF carries 0.65 mA at ss_cold against the 0.7 mA of the linearity budget, and MSK's gm is up
+to 3.1 mS against 2.5 mS. The noise row holds with this follower (3.83 dB at ss_hot,
+extracted). Whether the IIP3 row holds is for the model's two-tone records to show, so the
+item stays open.
 
 ## Failures met
 
@@ -65,24 +175,33 @@ come from block runs in plain ngspice, without the sign-off mode of the first no
 - **Match resistance high.** With Ls of 0.8 nH Re(Zin) was 56.5 ohm at tt and 68 ohm at
   ff_cold. Ls is now 0.7 nH and Lg 9.3 nH, which centres tt at 52 ohm.
 
+- **Loop cut on the extracted core.** The first loop bench cut only the MB2 fingers listed with
+  their drain on vgp. The extraction lists 12 of the 28 fingers the other way round,
+  so they stayed on vgn and the loop gain read 0.42 instead of 0.56. The cut now takes every
+  finger whose channel ends on vgp, and a test case holds a finger listed each way.
+- **False operating point of the fixed-current stand-in.** With an ideal current source into
+  MR's diode, the operating-point search under signoff's ngspice mode settled at ff_hot on vbn
+  = 3.2 kV. A `.nodeset` near the expected levels fixed it. A source that gives way near vdd
+  (a B source with an exponential) found a false point at four corners and was dropped.
+- **Start-up fault unseen on the extracted core.** The first planted start-up fault changed
+  only the schematic (MSU's gate on vss). Once the rows ran on the extracted core the schematic
+  was no longer simulated, and the fault went uncaught. It is now a slip made in the schematic
+  and the layout alike (MSU's drain strap to vgp left out), which keeps LVS matching and fails
+  function_tt.
+- **gm1_rs moved on extraction.** The tt figure is 44.08 on the schematic and 44.56 on the
+  extracted core, 1.1 % apart, because the drawn fingers carry their own diffusion areas and
+  spacings. The row's window is taken around the extracted figure, on which it is judged.
+
 ## Open after the first cut
 
-- **Gain spread.** The corners span 16.56 dB (ss_cold) to 19.86 dB (ff_cold) and the mismatch
-  samples add 0.77 dB of range, so gain_spread_db reads 3.30 dB against 3 dB. The core is in
-  strong inversion and holds its own gm (gm·RS is 0.78 at tt), but its current moves from
-  29.7 uA at ss_cold to 85 uA at ff_hot, and M1 in moderate inversion has gm about
-  proportional to I^0.8, so gm1 spans 21.4 mS (ss_cold) to 45.5 mS (ff_cold). M1's current
-  also runs 13.3 times MR's at tt rather than 12, because its drain sits at 0.94 V against
-  MR's 0.73 V. M1 runs from 0.59 (ss_cold) to 1.86 (ff_hot) times its design current, close
-  to both edges of the benches' guard. Two changes are to be tried with the corners: a core at M1's
-  inversion level (same gm/Id, long channel for matching), and MR run at M1's drain voltage.
-- **Follower sink.** MSK's gm is 1.9 to 3.2 mS over the corners against the plan's 2.5 mS,
-  MSF's gm is under 15 mS at ss_cold and ss_hot (12.8 and 14.4 mS), MSF carries 0.59 mA at
-  ss_cold against the 0.7 mA
-  that the linearity budget asks, and the MKR leg falls out of saturation at ff_hot (0.90 of
-  its share). A degeneration of MSK by 12 parallel resistor units, with three strings of five
-  under MKR, holds the sink under 2.4 mS in a block run but leaves 0.14 V for the MKR leg at
-  ss_hot. These wait for the linearity budget of the model.
+- **Gain spread.** The first build's corners spanned 16.56 dB (ss_cold) to 19.86 dB (ff_cold)
+  and gain_spread_db read 3.30 dB, because gm1 followed the core current as about I^0.8. The
+  second design of the bias above closes it.
+- **Follower sink.** In the first build MSK's gm was 1.9 to 3.2 mS against the plan's 2.5 mS
+  and MSF carried 0.59 mA at ss_cold. A degeneration of MSK by 12 parallel resistor units,
+  with three strings of five under MKR, held the sink under 2.4 mS in a block run but left
+  0.14 V for the MKR leg at ss_hot. The second design's figures are in the Follower table
+  above, and the item waits for the linearity records of the model.
 
 ## Drawn core
 
@@ -110,20 +229,29 @@ ac bench on the extracted core (capacitance only), unless a copy of one of its d
   the cascode node and 5 fF to other nets. Cutting the extracted net in two puts 38 fF on
   M1's side (gate bars, straps and poly) and 166 fF on the passives' side, where the metal4
   run up the left edge adds 5 fF to vss.
-- **Input match.** The drawn core loses up to 1.7 dB of gain (at ss_cold) and most of its
-  match margin. At tt Zin at 2.44 GHz is 47.9 + j21.8 ohm, so the input now resonates below
-  the band, and S11 rises to -10.1 dB at ss_cold. A copy of the tt deck without g's wiring
-  capacitance gives -18.1 dB, and one without the 34 fF from rfin to vss (Cdc's bottom plates
-  over the substrate) gives -15.0 dB. The coils or Cex have to be set again on the extracted
-  core.
+- **Input match.** The first drawn core lost up to 1.7 dB of gain (at ss_cold) and most of its
+  match margin with the first-cut coils (Lg 9.3 nH, Ld 3.7 nH). At tt Zin at 2.44 GHz was
+  47.9 + j21.8 ohm, so the input resonated below the band, and S11 rose to -10.1 dB at
+  ss_cold. A copy of the tt deck without g's wiring capacitance gave -18.1 dB, and one without
+  the 34 fF from rfin to vss (Cdc's bottom plates over the substrate) gave -15.0 dB. Lg was
+  set again on the extracted core to 8.0 nH, which centres tt at -22.2 dB and leaves -17.1 dB
+  at ss_cold, and Ld to 3.4 nH, which puts the tank's peak slightly under 2.44 GHz at tt and
+  trades 0.1 dB there for a narrower spread (Ld 3.7, 3.55, 3.4 and 3.3 nH gave corner spans of
+  1.86, 1.40, 0.95 and 0.68 dB).
 
-  | Corner | Gain, drawn | Gain, schematic | S11, drawn | S11, schematic |
+  | Corner | Gain, first coils | Gain, Lg 8.0 and Ld 3.4 nH | S11, first coils | S11, Lg 8.0 and Ld 3.4 nH |
   |---|---|---|---|---|
-  | tt | 18.27 dB | 19.18 dB | -11.8 dB | -20.9 dB |
-  | ss_cold | 16.87 dB | 18.61 dB | -10.1 dB | -19.6 dB |
-  | ss_hot | 17.37 dB | 19.10 dB | -10.5 dB | -20.3 dB |
-  | ff_cold | 18.99 dB | 19.23 dB | -15.3 dB | -14.0 dB |
-  | ff_hot | 18.33 dB | 18.73 dB | -14.0 dB | -15.5 dB |
+  | tt | 18.27 dB | 18.55 dB | -11.8 dB | -22.2 dB |
+  | ss_cold | 16.87 dB | 17.81 dB | -10.1 dB | -17.1 dB |
+  | ss_hot | 17.37 dB | 18.34 dB | -10.5 dB | -18.0 dB |
+  | ff_cold | 18.99 dB | 18.77 dB | -15.3 dB | -18.1 dB |
+  | ff_hot | 18.33 dB | 18.19 dB | -14.0 dB | -19.2 dB |
 
-  S11 is the worst from 2.40 to 2.48 GHz. The schematic figures are from
-  `signoff sim signoff/ilmatch.toml ac` at each corner.
+  S11 is the worst from 2.40 to 2.48 GHz. Both columns are from the extracted core, the first
+  from `signoff run signoff/ilmatch_core.toml`, the second from `signoff sim
+  signoff/ilmatch.toml ac` at each corner.
+- **MIM capacitance in the extraction.** Magic's extraction adds a capacitor between the two
+  plates of each MIM, from its metal4-over-metal3 coupling under the top plate: 35.8 fF on one
+  20 x 20 um unit against the model's 815 fF, about 4.4 % more. The top plate lies between
+  that metal4 and the metal3 on the same net, so we take it as counted twice. It is in the
+  signed-off netlist, so the coils were set with it (it lowers the tank by about 2 %).
