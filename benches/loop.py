@@ -18,7 +18,7 @@ FAILED = {"loop_gain_dc": 100.0, "loop_gain_peak": 100.0, "phase_margin_deg": 0.
 DECK = """ilmatch bias loop, {run} injection
 .include {header}
 .include {netlist}
-{core}.include {root}/spice/coils.spice
+.include {root}/spice/coils.spice
 .include {root}/benches/board.spice
 
 .param vac={vac} iac={iac}
@@ -172,18 +172,16 @@ def main():
         with open(netlist_path) as handle:
             text = handle.read()
         netlist, holder, driven, cut = cut_loop(text)
-        with open(os.path.join(root, "spice", "ilmatch_core.spice")) as handle:
-            core_text = handle.read()
-        defines_core = re.search(r"(?im)^\.subckt\s+ilmatch_core\s", text) is not None
-        path = instance_path(holder, text if defines_core else core_text)
+        if not re.search(r"(?im)^\.subckt\s+ilmatch_core\s", text):
+            raise NetlistError("the netlist does not define ilmatch_core")
+        path = instance_path(holder, text)
         cut_netlist = os.path.join(folder, "cut.spice")
         with open(cut_netlist, "w") as handle:
             handle.write(netlist)
 
-        core = "" if defines_core else f".include {root}/spice/ilmatch_core.spice\n"
         tables = {}
         for run, sources in (("voltage", (1, 0)), ("current", (0, 1))):
-            deck = DECK.format(run=run, header=header, netlist=cut_netlist, core=core, root=root,
+            deck = DECK.format(run=run, header=header, netlist=cut_netlist, root=root,
                                path=path, driven=driven, cut=cut, vac=sources[0], iac=sources[1])
             simulate(folder, run, deck)
             tables[run] = read_table(os.path.join(folder, f"{run}.txt"),
