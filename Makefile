@@ -55,34 +55,31 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := ss_low_passives ff_high_passives ss_high_supply_hot ff_low_supply_cold
 BENCHES := function ac noise startup stability power loop
 
+# One bench at one corner of the records configuration, printing its figures line; a failed
+# run prints its log and stops the target.
+record = signoff sim benches/records.toml $(1) --corner $(2) $(3) > build/records/run.log 2>&1 || \
+		{ cat build/records/run.log; exit 1; }; \
+	grep "^$(1) $(2):" build/records/run.log
+
 records: crossings fixed-current operating
 
 crossings: all layout
 	@mkdir -p build/records
-	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
-		signoff sim benches/records.toml $$bench --corner $$corner > build/records/run.log 2>&1 || \
-			{ cat build/records/run.log; exit 1; }; \
-		grep "^$$bench $$corner:" build/records/run.log; \
-	done; signoff sim benches/records.toml operating --corner $$corner --schematic > build/records/run.log 2>&1 || \
-		{ cat build/records/run.log; exit 1; }; \
-	grep "^operating $$corner:" build/records/run.log; \
+	@for corner in $(CROSSINGS); do \
+		for bench in $(BENCHES); do $(call record,$$bench,$$corner,); done; \
+		$(call record,operating,$$corner,--schematic); \
 	done | tee build/records/crossings.txt
 
 fixed-current: all
 	@mkdir -p build/records
 	@for corner in $(CORNERS); do for bench in ac fixed; do \
-		signoff sim benches/records.toml $$bench --corner $$corner --schematic > build/records/run.log 2>&1 || \
-			{ cat build/records/run.log; exit 1; }; \
-		grep "^$$bench $$corner:" build/records/run.log; \
+		$(call record,$$bench,$$corner,--schematic); \
 	done; done | tee build/records/fixed_current.txt
 
 operating: all
 	@mkdir -p build/records
-	@for corner in $(CORNERS); do \
-		signoff sim benches/records.toml operating --corner $$corner --schematic > build/records/run.log 2>&1 || \
-			{ cat build/records/run.log; exit 1; }; \
-		grep "^operating $$corner:" build/records/run.log; \
-	done | tee build/records/operating.txt
+	@for corner in $(CORNERS); do $(call record,operating,$$corner,--schematic); done \
+		| tee build/records/operating.txt
 
 # Needs the tables of a finished signoff run.
 plots:
