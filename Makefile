@@ -84,6 +84,7 @@ operating: all
 # Needs the tables of a finished signoff run.
 plots:
 	$(PYTHON) doc/plot_ac.py doc/ac_corners.png
+	$(PYTHON) doc/plot_datasheet.py
 
 clean:
 	rm -rf build
