@@ -9,7 +9,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all function layout layout-plot test pytest signoff plots records crossings fixed-current operating clean
 
-all: $(NETLISTS) build/cells/ilmatch_core.spice
+all: $(NETLISTS) build/cells/ilmatch_core.spice build/model/ilmatch.osdi
 
 # xschem exits 0 even when it writes nothing, so the netlist is checked for its subcircuit.
 build/cells/%.spice: cells/%.sch
@@ -21,6 +21,10 @@ build/cells/%.spice: cells/%.sch
 # The drawn core is judged against the leaves and the core together.
 build/cells/ilmatch_core.spice: $(NETLISTS) spice/ilmatch_core.spice
 	cat $^ > $@
+
+build/model/ilmatch.osdi: model/ilmatch.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 layout: build/layout/ilmatch_core.gds
 

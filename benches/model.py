@@ -1,0 +1,567 @@
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import linearity  # noqa: E402
+from measure import (F0, TableError, guard_failures, noise_figure_db, read_table,  # noqa: E402
+                     tone_amplitude, transducer_gain_db)
+
+OMEGA = 2 * math.pi * F0
+CLOAD = 150e-15
+PROBE = 0.01  # ohm, noiseless, between each held node and its source
+
+# Two tones 20 MHz apart about f0, read over two periods of their spacing
+TONES = (2.43e9, 2.45e9)
+TONE_PERIODS = 2
+TWO_TONE_DBM = [-46.0, -43.0, -40.0, -37.0, -34.0]
+COMPRESSION_DBM = [-36.0, -33.0] + [float(level) for level in range(-30, 1, 2)]
+
+# Fit ranges of the DC sweeps about the operating point
+M1_SPAN = 0.1
+FOLLOWER_SPAN = 0.1
+POLY_DEGREE = 6
+
+FAILED = {"iip3_dbm": -100.0, "gain_error_db": 100.0, "nf_error_db": 100.0, "p1db_dbm": -100.0}
+
+
+class NetlistError(Exception):
+    pass
+
+
+# DECKS
+
+CIRCUIT = """ilmatch model bench, transistor reference
+.include {header}
+.include {netlist}
+.include {root}/spice/coils.spice
+.include {root}/benches/board.spice
+
+vsup vdd 0 {{vdd}}
+vsrc emf 0 dc 0 ac 1
+rsrc emf rf 50 noisy=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let i_m1 = i(vls)
+let i_core = i(vcore)
+let v_g = v(xdut.g)
+let v_src = v(src)
+let v_drn = v(drn)
+let v_out = v(out)
+wrdata op.txt i_m1 i_core v_g v_src v_drn v_out
+
+ac lin 3 2.43e9 2.45e9
+let vout = v(out)
+let vemf = v(emf)
+wrdata circuit_ac.txt vout vemf
+
+noise v(out) vsrc lin 3 2.43e9 2.45e9
+setplot noise1
+wrdata circuit_noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+# The core with its gate brought out, every node held at its operating point through a
+# noiseless probe, so each drive and each noise run sees the others at AC ground.
+BLOCKS = """ilmatch model bench, block characterisation
+.include {header}
+.include {netlist}
+
+vsup vdd 0 {{vdd}}
+xdut vdd 0 rfin src drn out g ilmatch_core
+{probes}
+cload out 0 150f
+vref ref 0 dc 0 ac 1
+rref ref 0 1k noisy=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let i_m1 = i(vp_src)
+let i_out = i(vp_out)
+let i_gate = i(vp_g)
+wrdata blocks_op.txt i_m1 i_out i_gate
+
+* M1 AT ITS BIAS
+dc vp_g {g_low} {g_high} 1m
+let vgs = v(g) - v(src)
+let id = i(vp_src)
+wrdata m1.txt vgs id
+
+* FOLLOWER INTO ITS LOAD
+dc vp_out {out_low} {out_high} 2m
+let vout = v(out)
+let push = i(vp_out)
+wrdata follower.txt vout push
+dc vp_drn {drn_low} {drn_high} 1m
+let vdrn = v(drn)
+let push = i(vp_out)
+wrdata follower_gate.txt vdrn push
+
+* ADMITTANCES AT F0
+{drives}
+
+* SHORT-CIRCUIT NOISE CURRENTS
+set filetype=ascii
+noise v(g, g_h) vref lin 1 2.44e9 2.44e9 1
+write noise_g.raw
+noise v(drn, drn_h) vref lin 1 2.44e9 2.44e9 1
+write noise_drn.raw
+noise v(out, out_h) vref lin 1 2.44e9 2.44e9 1
+write noise_out.raw
+.endc
+.end
+"""
+
+DRIVE = """alter @vp_{node}[acmag] = 1
+ac lin 1 2.44e9 2.44e9
+{lets}
+wrdata drive_{run}.txt {names}
+alter @vp_{node}[acmag] = 0
+"""
+
+HELD = ("rfin", "g", "src", "drn", "out")
+
+MODEL = """ilmatch model bench, Verilog-A model {run}
+.temp {temp}
+.model lna ilmatch {parameters}
+{source}
+nlna rf out 0 lna
+cload out 0 150f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{analysis}
+.endc
+.end
+"""
+
+SMALL_SIGNAL = """ac lin 3 2.43e9 2.45e9
+let vout = v(out)
+let vemf = v(emf)
+wrdata model_ac.txt vout vemf
+noise v(out) vsrc lin 3 2.43e9 2.45e9
+setplot noise1
+wrdata model_noise.txt inoise_spectrum"""
+
+TRANSIENT = """option reltol=1e-6 abstol=1e-15 vntol=1e-9
+tran 1p {stop} {start} 1p
+let vout = v(out)
+let vemf = v(emf)
+wrdata {run}.txt vout vemf"""
+
+
+# NETLIST
+
+def logical_lines(text):
+    """SPICE lines with their '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def expose_gate(text):
+    """The netlist with ilmatch_core's gate net g added to its ports."""
+    pattern = re.compile(r"(?im)^(\.subckt\s+ilmatch_core\s+vdd\s+vss\s+rfin\s+src\s+drn\s+out)\s*$")
+    if len(pattern.findall(text)) != 1:
+        raise NetlistError("the netlist does not define ilmatch_core vdd vss rfin src drn out once")
+    return pattern.sub(r"\1 g", text)
+
+
+def subcircuits(text):
+    """{name: (ports, instance lines)} of every .subckt in the text."""
+    found, name = {}, None
+    for line in logical_lines(text):
+        # Quoted and braced expressions may hold spaces.
+        words = re.sub(r"'[^']*'|\{[^}]*\}", "0", line).split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1].lower()
+            found[name] = ([word for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            name = None
+        elif name and keyword[0] == "x":
+            found[name][1].append(words)
+    return found
+
+
+def leaf_devices(text, top="ilmatch_core"):
+    """{path below the core: (model, nets)} of its kit devices, nets named as in the core."""
+    cells = subcircuits(text)
+    if top not in cells:
+        raise NetlistError(f"the netlist does not define {top}")
+    devices = {}
+
+    def walk(cell, prefix, mapping):
+        for words in cells[cell][1]:
+            nets = [word for word in words[1:] if "=" not in word]
+            model, nets = nets[-1].lower(), nets[:-1]
+            nets = [mapping.get(net, prefix + net) for net in nets]
+            path = prefix + words[0].lower()
+            if model in cells:
+                walk(model, path + ".", dict(zip(cells[model][0], nets)))
+            else:
+                devices[path] = (model, nets)
+
+    walk(top, "", {port: port for port in cells[top][0]})
+    return devices
+
+
+def device_group(model, nets):
+    """Noise group of one kit device, by the nets that it touches in the core."""
+    if "nfet" in model and len(nets) >= 3:
+        drain, gate, source = nets[:3]
+        channel = {drain, source}
+        if gate == "g":
+            return "m1"
+        if gate == "vcas" and "drn" in channel:
+            return "m2"
+        if gate == "drn":
+            return "msf"
+        if gate == "vbsk" and "out" in channel:
+            return "msk"
+    if "res" in model and set(nets[:2]) == {"drn", "vdd"}:
+        return "rq"
+    return "other"
+
+
+# NOISE TABLES
+
+DEVICE_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb",
+                "rd", "rg", "rs"}
+
+
+def read_raw(path):
+    """{name: value} of a one-point ASCII raw file."""
+    if not os.path.isfile(path):
+        raise TableError(f"{path}: missing")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values_at = lines.index("Values:") + 1
+        words = " ".join(lines[values_at:]).split()
+        values = [float(word) for word in words[1:count + 1]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise TableError(f"{path}: unreadable ({error})") from None
+    if len(values) != count or not all(map(math.isfinite, values)):
+        raise TableError(f"{path}: {len(values)} values for {count} names")
+    return dict(zip(names, values))
+
+
+def group_noise(raw, devices):
+    """Short-circuit noise current density (A^2/Hz) of each group, and of all devices.
+
+    Each device's own total is taken, and its parts (channel, flicker, resistors, or a
+    resistor's thermal and flicker shares) are skipped.
+    """
+    groups = {"total": (raw["onoise_spectrum"] / PROBE) ** 2}
+    paths = sorted(devices, key=len, reverse=True)
+    for name, value in raw.items():
+        if not name.startswith(("onoise.", "onoise_")) or name == "onoise_spectrum":
+            continue
+        tail = name[len("onoise."):]
+        last = tail.rsplit(".", 1)[-1]
+        if last in DEVICE_PARTS or last.endswith(("_thermal", "_1overf")):
+            continue
+        inside = tail.split("xdut.", 1)
+        if len(inside) != 2:
+            raise TableError(f"noise source {name} is not in the core")
+        path = next((path for path in paths if inside[1].startswith(path + ".")), None)
+        if path is None:
+            raise TableError(f"noise source {name} matches no device of the netlist")
+        group = device_group(*devices[path])
+        groups[group] = groups.get(group, 0.0) + (value / PROBE) ** 2
+    return groups
+
+
+# FITS
+
+def taylor(x, y, center, span):
+    """First three Taylor coefficients of y(x) about center, from a polynomial fit."""
+    inside = np.abs(x - center) <= span
+    if np.count_nonzero(inside) < 2 * POLY_DEGREE:
+        raise ValueError("too few sweep points for the fit")
+    coefficients = np.polynomial.polynomial.polyfit(x[inside] - center, y[inside], POLY_DEGREE)
+    return coefficients[1], coefficients[2], coefficients[3]
+
+
+def admittances(folder, run, node=None):
+    """Currents into the core at each held node over the driven node's voltage."""
+    names = [f"v_{held}" for held in HELD] + [f"i_{held}" for held in HELD]
+    table = read_table(os.path.join(folder, f"drive_{run}.txt"), names)
+    drive = table[f"v_{node or run}"][0]
+    return {held: -table[f"i_{held}"][0] / drive for held in HELD}, table
+
+
+def parameters(folder, point):
+    """Model parameters from the block runs at this corner."""
+    sweep = read_table(os.path.join(folder, "m1.txt"), ["vgs", "id"])
+    vgs0 = point["v_g"] - point["v_src"]
+    g1, g2, g3 = taylor(sweep["vgs"], sweep["id"], vgs0, M1_SPAN)
+    block_point = read_table(os.path.join(folder, "blocks_op.txt"), ["i_m1"])
+    id1 = float(block_point["i_m1"][0])
+
+    # MSF's own nonlinearity is read from its gate with out held; out's sweep adds the body
+    # effect and MSK's output conductance, and reaches the cut-off where MSK takes it all.
+    gate = read_table(os.path.join(folder, "follower_gate.txt"), ["vdrn", "push"])
+    f1, f2, f3 = taylor(gate["vdrn"], gate["push"], point["v_drn"], FOLLOWER_SPAN)
+    follower = read_table(os.path.join(folder, "follower.txt"), ["vout", "push"])
+    c1 = taylor(follower["vout"], follower["push"], point["v_out"], FOLLOWER_SPAN)[0]
+    isk = -float(np.min(follower["push"]))
+
+    from_g, _ = admittances(folder, "g")
+    from_src, _ = admittances(folder, "src")
+    from_rfin, _ = admittances(folder, "rfin")
+    from_out, _ = admittances(folder, "out")
+    from_tank, table = admittances(folder, "tank", "drn")
+
+    # MSF's gate capacitance joins drn and out, and carries less than its full swing.
+    cgf = -from_out["drn"].imag / OMEGA
+    follower_gain = table["v_out"][0] / table["v_drn"][0]
+    tank = from_tank["drn"] - 1j * OMEGA * cgf * (1 - follower_gain)
+
+    cdc = -from_g["rfin"].imag / OMEGA
+    cgs = -from_g["src"].imag / OMEGA
+    cascode = abs(from_g["drn"]) / g1
+    if not 0 < cascode < 1:
+        raise ValueError(f"cascode ratio {cascode:.3f} outside 0 to 1")
+    gm2 = g1  # M2 has M1's size and current
+    values = {
+        "cpad": from_rfin["rfin"].imag / OMEGA - cdc,
+        "cdc": cdc,
+        "cgs": cgs,
+        "cgm": -from_src["g"].imag / OMEGA - cgs,
+        "csh": from_g["g"].imag / OMEGA - cdc - cgs,
+        "cs": from_src["src"].imag / OMEGA - cgs,
+        "gsh": from_g["g"].real,
+        "id1": id1,
+        "g1": g1,
+        "g2": g2,
+        "g3": g3,
+        "gmb": g1 * abs(from_src["drn"]) / abs(from_g["drn"]) - g1,
+        "gm2": gm2,
+        "cx": gm2 * math.sqrt(1 / cascode ** 2 - 1) / OMEGA,
+        "gp": tank.real,
+        "cp": tank.imag / OMEGA,
+        "isk": isk,
+        "f1": f1,
+        "f2": f2,
+        "f3": f3,
+        "go": -c1 - f1,
+        "cgf": cgf,
+        "co": from_out["out"].imag / OMEGA - CLOAD - cgf,
+    }
+    checks = {"cascode": cascode, "g1_rf": -from_g["src"].real,
+              "follower_f0": abs(follower_gain),
+              "f1_rf": from_out["out"].real}
+    return values, checks
+
+
+def noise_parameters(folder, devices, cascode):
+    gate = group_noise(read_raw(os.path.join(folder, "noise_g.raw")), devices)
+    drain = group_noise(read_raw(os.path.join(folder, "noise_drn.raw")), devices)
+    out = group_noise(read_raw(os.path.join(folder, "noise_out.raw")), devices)
+
+    # M1's channel noise reaches the held drain through the cascode node as its signal does.
+    values = {
+        "n_gate": gate["total"],
+        "n_m1": drain.get("m1", 0.0) / cascode ** 2,
+        "n_m2": drain.get("m2", 0.0),
+        "n_rq": drain.get("rq", 0.0),
+        "n_drain": drain["total"] - drain.get("m1", 0.0) - drain.get("m2", 0.0) - drain.get("rq", 0.0),
+        "n_msf": out.get("msf", 0.0),
+        "n_msk": out["total"] - out.get("msf", 0.0),
+    }
+    for name, value in values.items():
+        if value < 0 or not math.isfinite(value):
+            raise ValueError(f"{name} is {value:g}")
+    for name in ("n_m1", "n_rq", "n_msf", "n_msk"):
+        if values[name] == 0:
+            raise ValueError(f"no noise found for {name[2:]}")
+    return values
+
+
+# RUNS
+
+def simulate(folder, run, deck):
+    path = os.path.join(folder, f"{run}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{run}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small",
+                                           result.stdout + result.stderr):
+        raise RuntimeError(f"ngspice failed on the {run} run (see {run}.log)")
+
+
+def blocks_deck(header, netlist, point):
+    probes = []
+    for node in HELD:
+        level = 0.0 if node == "rfin" else point[{"g": "v_g", "src": "v_src", "drn": "v_drn",
+                                                 "out": "v_out"}[node]]
+        probes.append(f"rp_{node} {node} {node}_h {PROBE} noisy=0")
+        probes.append(f"vp_{node} {node}_h 0 dc {level:.9g} ac 0")
+    lets = "\n".join([f"let v_{node} = v({node})" for node in HELD]
+                     + [f"let i_{node} = i(vp_{node})" for node in HELD])
+    names = " ".join([f"v_{node}" for node in HELD] + [f"i_{node}" for node in HELD])
+    drives = [DRIVE.format(node=node, run=node, lets=lets, names=names) for node in HELD]
+    # The tank is read again with out loaded by the mixer alone, as in the amplifier.
+    drives.append("alter rp_out = 1e12\n" + DRIVE.format(node="drn", run="tank", lets=lets, names=names)
+                  + f"alter rp_out = {PROBE}\n")
+    v_g, v_out, v_drn = point["v_g"], point["v_out"], point["v_drn"]
+    return BLOCKS.format(header=header, netlist=netlist, probes="\n".join(probes),
+                         drives="\n".join(drives),
+                         g_low=v_g - 1.5 * M1_SPAN, g_high=v_g + 1.5 * M1_SPAN,
+                         out_low=v_out - 1.5 * FOLLOWER_SPAN, out_high=v_out + 0.6,
+                         drn_low=v_drn - 1.5 * FOLLOWER_SPAN, drn_high=v_drn + 1.5 * FOLLOWER_SPAN)
+
+
+def model_deck(run, values, source, analysis):
+    text = " ".join(f"{name}={value:.9g}" for name, value in values.items())
+    return MODEL.format(run=run, temp=os.environ.get("SIGNOFF_TEMP", "27"),
+                        parameters=text, source=source, analysis=analysis)
+
+
+def two_tone(folder, values):
+    """Per-tone input power and the output fundamental and IM3 (lower and upper averaged)."""
+    f1, f2 = TONES
+    spacing = (f2 - f1) / TONE_PERIODS
+    rows = []
+    for level in TWO_TONE_DBM:
+        amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        source = (f"vsrc emf tone2 dc 0 sin(0 {amplitude:.9g} {f1:.9g})\n"
+                  f"vtwo tone2 0 dc 0 sin(0 {amplitude:.9g} {f2:.9g})\nrsrc emf rf 50 noisy=0")
+        run = f"two_tone_{-int(level)}"
+        stop = 100e-9 + 1 / spacing
+        simulate(folder, run, model_deck(run, values, source,
+                                         TRANSIENT.format(stop=stop, start=95e-9, run=run)))
+        table = read_table(os.path.join(folder, f"{run}.txt"), ["time", "vout"])
+        products = linearity.two_tone_products(table["time"], table["vout"], f1, f2, TONE_PERIODS)
+        fund = 0.5 * (products["fund_low"] + products["fund_high"])
+        im3 = 0.5 * (products["im3_low"] + products["im3_high"])
+        rows.append((level, linearity.output_dbm(fund), linearity.output_dbm(im3)))
+    return np.array(rows)
+
+
+def compression(folder, values):
+    rows = []
+    for level in COMPRESSION_DBM:
+        amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        source = f"vsrc emf 0 dc 0 sin(0 {amplitude:.9g} {F0:.9g})\nrsrc emf rf 50 noisy=0"
+        run = f"tone_{-int(level)}"
+        stop = 100e-9 + 20 / F0
+        simulate(folder, run, model_deck(run, values, source,
+                                         TRANSIENT.format(stop=stop, start=95e-9, run=run)))
+        table = read_table(os.path.join(folder, f"{run}.txt"), ["time", "vout"])
+        out = tone_amplitude(table["time"], table["vout"], F0, 20)
+        rows.append((level, linearity.output_dbm(out)))
+    return np.array(rows)
+
+
+def write_sweep(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.6f}" for value in row) + "\n")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist_path):
+        print("model.py: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return 2
+    root = os.getcwd()
+
+    try:
+        with open(netlist_path) as handle:
+            text = handle.read()
+        devices = leaf_devices(text)
+        exposed = os.path.join(folder, "exposed.spice")
+        with open(exposed, "w") as handle:
+            handle.write(expose_gate(text))
+
+        # TRANSISTOR REFERENCE
+        simulate(folder, "circuit", CIRCUIT.format(header=header, netlist=netlist_path, root=root))
+        point_table = read_table(os.path.join(folder, "op.txt"),
+                                 ["i_m1", "i_core", "v_g", "v_src", "v_drn", "v_out"])
+        failures = guard_failures(point_table)
+        point = {name: float(column[0]) for name, column in point_table.items()}
+        circuit_ac = read_table(os.path.join(folder, "circuit_ac.txt"), ["frequency", "vout", "vemf"])
+        circuit_noise = read_table(os.path.join(folder, "circuit_noise.txt"),
+                                   ["frequency", "inoise_spectrum"])
+
+        # BLOCKS
+        simulate(folder, "blocks", blocks_deck(header, exposed, point))
+        values, checks = parameters(folder, point)
+        values.update(noise_parameters(folder, devices, checks["cascode"]))
+        with open(os.path.join(folder, "parameters.txt"), "w") as handle:
+            for name, value in {**values, **checks}.items():
+                handle.write(f"{name} {value:.6g}\n")
+
+        # MODEL
+        source = "vsrc emf 0 dc 0 ac 1\nrsrc emf rf 50 noisy=0"
+        simulate(folder, "model", model_deck("small signal", values, source, SMALL_SIGNAL))
+        model_ac = read_table(os.path.join(folder, "model_ac.txt"), ["frequency", "vout", "vemf"])
+        model_noise = read_table(os.path.join(folder, "model_noise.txt"),
+                                 ["frequency", "inoise_spectrum"])
+        tones = two_tone(folder, values)
+        write_sweep(os.path.join(folder, "twotone.txt"), ["pin_dbm", "fund_dbm", "im3_dbm"], tones)
+        single = compression(folder, values)
+        write_sweep(os.path.join(folder, "compression.txt"), ["pin_dbm", "pout_dbm"], single)
+
+        gain_circuit = transducer_gain_db(circuit_ac["vout"][1], circuit_ac["vemf"][1])
+        gain_model = transducer_gain_db(model_ac["vout"][1], model_ac["vemf"][1])
+        nf_circuit = noise_figure_db(circuit_noise["inoise_spectrum"][1].real)
+        nf_model = noise_figure_db(model_noise["inoise_spectrum"][1].real)
+        figures = {
+            "iip3_dbm": linearity.intercept_dbm(tones[:, 0], tones[:, 1], tones[:, 2]),
+            "gain_error_db": abs(gain_model - gain_circuit),
+            "nf_error_db": abs(nf_model - nf_circuit),
+            "p1db_dbm": linearity.compression_dbm(single[:, 0], single[:, 1]),
+        }
+        print(f"transistors: gain {gain_circuit:.3f} dB, NF {nf_circuit:.3f} dB; "
+              f"model: gain {gain_model:.3f} dB, NF {nf_model:.3f} dB", file=sys.stderr)
+    except (OSError, NetlistError, TableError, RuntimeError, ValueError, StopIteration) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        return 1
+
+    # A dead or half-started core gives coefficients of a circuit that is not the amplifier.
+    if failures:
+        for failure in failures:
+            print(f"operating point outside the guard: {failure}", file=sys.stderr)
+        figures = dict(FAILED)
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model.py: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
