@@ -7,7 +7,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all function layout layout-plot test pytest signoff plots records crossings fixed-current operating clean
+.PHONY: all function layout layout-plot test pytest signoff plots records crossings fixed-current operating linearity clean
 
 all: $(NETLISTS) build/cells/ilmatch_core.spice build/model/ilmatch.osdi
 
@@ -65,7 +65,7 @@ record = signoff sim benches/records.toml $(1) --corner $(2) $(3) > build/record
 		{ cat build/records/run.log; exit 1; }; \
 	grep "^$(1) $(2):" build/records/run.log
 
-records: crossings fixed-current operating
+records: crossings fixed-current operating linearity
 
 crossings: all layout
 	@mkdir -p build/records
@@ -84,6 +84,26 @@ operating: all
 	@mkdir -p build/records
 	@for corner in $(CORNERS); do $(call record,operating,$$corner,--schematic); done \
 		| tee build/records/operating.txt
+
+# The model's two-tone and compression sweeps at every corner, and the transistors' two-tone
+# at tt and the cold corners, each on the extracted core. The tables are kept in
+# build/records/linearity for the datasheet's plot.
+TWO_TONE_CORNERS := tt ss_cold ff_cold
+LINEARITY := build/records/linearity
+
+linearity: all layout
+	@mkdir -p $(LINEARITY)
+	@for corner in $(CORNERS); do \
+		$(call record,model,$$corner,); \
+		mkdir -p $(LINEARITY)/model/$$corner; \
+		cp build/signoff/records.sim.model/spec/model/$$corner/{twotone,compression,parameters}.txt \
+			$(LINEARITY)/model/$$corner/; \
+	done | tee $(LINEARITY)/model.txt
+	@for corner in $(TWO_TONE_CORNERS); do \
+		$(call record,two_tone,$$corner,); \
+		mkdir -p $(LINEARITY)/$$corner; \
+		cp build/signoff/records.sim.two_tone/spec/two_tone/$$corner/twotone.txt $(LINEARITY)/$$corner/; \
+	done | tee $(LINEARITY)/two_tone.txt
 
 # Needs the tables of a finished signoff run.
 plots:
