@@ -190,7 +190,7 @@ def subcircuits(text):
     found, name = {}, None
     for line in logical_lines(text):
         # Quoted and braced expressions may hold spaces.
-        words = re.sub(r"'[^']*'|\{[^}]*\}", "0", line).split()
+        words = re.sub(r"'[^']*'|\{[^}]*\}", "0", line).lower().split()
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
@@ -276,6 +276,8 @@ def group_noise(raw, devices):
     Each device's own total is taken, and its parts (channel, flicker, resistors, or a
     resistor's thermal and flicker shares) are skipped.
     """
+    if "onoise_spectrum" not in raw:
+        raise TableError("the noise table has no onoise_spectrum")
     groups = {"total": (raw["onoise_spectrum"] / PROBE) ** 2}
     paths = sorted(devices, key=len, reverse=True)
     for name, value in raw.items():

@@ -77,6 +77,36 @@ module ilmatch(rf, out, gnd);
     branch (out, gnd) noise_msf;
     branch (out, gnd) noise_msk;
 
+    // A cubic about the bias, held flat past the nearest points where its slope falls to zero,
+    // so that a large swing never turns the current back.
+    analog function real monotone;
+        input x, c1, c2, c3;
+        real x, c1, c2, c3;
+        real low, high, disc, root1, root2, xc;
+        begin
+            low = -1e3;
+            high = 1e3;
+            if (abs(c3) < 1e-30) begin
+                if (c2 > 0)
+                    low = -c1 / (2 * c2);
+                else if (c2 < 0)
+                    high = -c1 / (2 * c2);
+            end else begin
+                disc = 4 * c2 * c2 - 12 * c3 * c1;
+                if (disc > 0) begin
+                    root1 = (-2 * c2 - sqrt(disc)) / (6 * c3);
+                    root2 = (-2 * c2 + sqrt(disc)) / (6 * c3);
+                    if (root1 < 0 && root1 > low) low = root1;
+                    if (root2 < 0 && root2 > low) low = root2;
+                    if (root1 > 0 && root1 < high) high = root1;
+                    if (root2 > 0 && root2 < high) high = root2;
+                end
+            end
+            xc = min(max(x, low), high);
+            monotone = c1 * xc + c2 * xc * xc + c3 * xc * xc * xc;
+        end
+    endfunction
+
     analog begin
         rlg = coil_w0 * lgate / coil_q;
         rls = coil_w0 * lsource / coil_q;
@@ -104,7 +134,7 @@ module ilmatch(rf, out, gnd);
         // The drain current is M1's Taylor series about its bias, and cuts off smoothly
         // where the total would fall through zero.
         vgs = V(g, s);
-        drive = g1 * vgs + g2 * vgs * vgs + g3 * vgs * vgs * vgs - gmb * V(s, gnd);
+        drive = monotone(vgs, g1, g2, g3) - gmb * V(s, gnd);
         total = id1 + drive;
         soft = smooth * id1;
         if (total > 40 * soft)
@@ -131,7 +161,7 @@ module ilmatch(rf, out, gnd);
         // Current pushed into out by MSF against MSK, a cubic in MSF's gate-source swing.
         // MSF cuts off once the load asks for more than the sink current.
         u = V(d, out);
-        push = f1 * u + f2 * u * u + f3 * u * u * u - go * V(out, gnd);
+        push = monotone(u, f1, f2, f3) - go * V(out, gnd);
         sf_total = isk + push;
         soft = smooth * isk;
         if (sf_total < 40 * soft)
