@@ -1,0 +1,383 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import model  # noqa: E402
+from measure import TableError  # noqa: E402
+
+CORE_PORTS = ".subckt ilmatch_core vdd vss rfin src drn out"
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+RESISTOR = "sky130_fd_pr__res_high_po"
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+# EXPOSING THE GATE
+
+@pytest.mark.parametrize("name", ["core_flat.spice", "core_hier.spice"])
+def test_gate_is_added_to_the_core_ports_once(name):
+    text = case(name)
+    exposed = model.expose_gate(text)
+    lines, exposed_lines = text.splitlines(), exposed.splitlines()
+    assert exposed_lines.count(CORE_PORTS + " g") == 1
+    assert CORE_PORTS not in exposed_lines
+    changed = [(old, new) for old, new in zip(lines, exposed_lines) if old != new]
+    assert changed == [(CORE_PORTS, CORE_PORTS + " g")]
+    assert len(exposed_lines) == len(lines)
+
+
+def test_leaf_cells_keep_their_ports():
+    exposed = model.expose_gate(case("core_hier.spice"))
+    assert ".subckt lna_input g src drn vcas vss" in exposed.splitlines()
+    assert ".subckt lna_gbias rfin g vbn vcas vss" in exposed.splitlines()
+
+
+def test_exposed_netlist_has_the_same_devices():
+    text = case("core_hier.spice")
+    assert model.leaf_devices(model.expose_gate(text)) == model.leaf_devices(text)
+
+
+def test_commented_core_line_is_not_counted():
+    text = "* " + CORE_PORTS + "\n" + case("core_flat.spice")
+    assert model.expose_gate(text).count(CORE_PORTS + " g") == 1
+
+
+@pytest.mark.parametrize("text", [
+    case("core_hier.spice").replace("ilmatch_core", "ilmatch_top"),
+    case("core_flat.spice") + case("core_flat.spice"),
+    case("core_flat.spice").replace(CORE_PORTS, CORE_PORTS + " g"),
+    "",
+])
+def test_netlist_without_exactly_one_core(text):
+    with pytest.raises(model.NetlistError):
+        model.expose_gate(text)
+
+
+# FLATTENING
+
+def test_flat_core_lists_its_kit_devices():
+    devices = model.leaf_devices(case("core_flat.spice"))
+    assert sorted(devices) == sorted(f"x{index}" for index in range(15))
+    assert devices["x0"] == (NFET, ["xinput_mid", "g", "src", "vss"])
+    assert devices["x8"] == (RESISTOR + "_1p41", ["drn", "vdd", "vss"])
+    assert devices["x12"] == ("sky130_fd_pr__cap_mim_m3_1", ["g", "rfin"])
+
+
+def test_hierarchical_core_maps_nets_to_the_core():
+    devices = model.leaf_devices(case("core_hier.spice"))
+    assert devices["xinput.xm1"] == (NFET, ["xinput.mid", "g", "src", "vss"])
+    assert devices["xinput.xm2"] == (NFET, ["drn", "vcas", "xinput.mid", "vss"])
+    assert devices["xinput.xcex"] == ("sky130_fd_pr__cap_mim_m3_1", ["g", "src"])
+    assert devices["xbias.xmpc"] == (PFET, ["vcas", "xbias.vgp", "vdd", "vdd"])
+    assert devices["xbias.xrs"] == (RESISTOR, ["vss", "xbias.nrd", "vss"])
+    assert devices["xgbias.xrb1"] == (RESISTOR, ["xgbias.net1", "g", "vss"])
+    assert devices["xtank.xrq2"] == (RESISTOR, ["vdd", "drn", "vss"])
+    assert devices["xfollower.xmsk"] == (NFET, ["out", "vbsk", "vss", "vss"])
+    assert len(devices) == 16
+
+
+def test_quoted_parameters_and_continuations_add_no_nets():
+    devices = model.leaf_devices(case("core_hier.spice"))
+    assert devices["xbias.xmrc"] == (NFET, ["vbn", "vcas", "xbias.nrd", "vss"])
+    assert devices["xbias.xmkr"] == (NFET, ["vbsk", "vbsk", "vss", "vss"])
+    for name, (device, nets) in devices.items():
+        assert len(nets) == (4 if "fet" in device else 3 if "res" in device else 2), name
+
+
+def test_nested_cells_with_renamed_ports():
+    text = """.subckt pair a b bulk
+XR1 a mid bulk sky130_fd_pr__res_high_po W=1.41 L=5
+XR2 mid b bulk sky130_fd_pr__res_high_po W=1.41 L=5
+.ends
+.subckt LNA_LOAD top bottom sub
+XP top bottom sub PAIR
+.ends
+.subckt ilmatch_core vdd vss rfin src drn out
+xload drn vdd vss lna_load
+.ends
+"""
+    assert model.leaf_devices(text) == {
+        "xload.xp.xr1": (RESISTOR, ["drn", "xload.xp.mid", "vss"]),
+        "xload.xp.xr2": (RESISTOR, ["xload.xp.mid", "vdd", "vss"]),
+    }
+
+
+def test_netlist_without_the_core():
+    with pytest.raises(model.NetlistError):
+        model.leaf_devices(case("core_hier.spice").replace("ilmatch_core", "ilmatch_top"))
+
+
+# NOISE GROUPS
+
+@pytest.mark.parametrize("device, nets, group", [
+    (NFET, ["mid", "g", "src", "vss"], "m1"),
+    (NFET, ["src", "g", "mid", "vss"], "m1"),
+    (NFET, ["mid", "vcas", "drn", "vss"], "m2"),
+    (NFET, ["drn", "vcas", "mid", "vss"], "m2"),
+    (NFET, ["vbn", "vcas", "nrd", "vss"], "other"),
+    (NFET, ["vdd", "drn", "out", "vss"], "msf"),
+    (NFET, ["out", "vbsk", "vss", "vss"], "msk"),
+    (NFET, ["vss", "vbsk", "out", "vss"], "msk"),
+    (NFET, ["vbsk", "vbsk", "vss", "vss"], "other"),
+    (PFET, ["vcas", "vgp", "vdd", "vdd"], "other"),
+    (PFET, ["out", "g", "vdd", "vdd"], "other"),
+    (RESISTOR, ["drn", "vdd", "vss"], "rq"),
+    (RESISTOR + "_1p41", ["vdd", "drn", "vss"], "rq"),
+    (RESISTOR, ["net1", "g", "vss"], "other"),
+    (RESISTOR, ["vss", "vss", "vss"], "other"),
+    ("sky130_fd_pr__cap_mim_m3_1", ["drn", "vdd"], "other"),
+])
+def test_device_group(device, nets, group):
+    assert model.device_group(device, nets) == group
+
+
+def groups_of(devices):
+    found = {}
+    for path, (device, nets) in devices.items():
+        found.setdefault(model.device_group(device, nets), set()).add(path)
+    return found
+
+
+def test_groups_of_the_flat_core():
+    groups = groups_of(model.leaf_devices(case("core_flat.spice")))
+    assert groups["m1"] == {"x0", "x1"}
+    assert groups["m2"] == {"x2", "x3"}
+    assert groups["msf"] == {"x4"}
+    assert groups["msk"] == {"x5", "x6"}
+    assert groups["rq"] == {"x7", "x8"}
+
+
+def test_groups_of_the_hierarchical_core():
+    groups = groups_of(model.leaf_devices(case("core_hier.spice")))
+    assert groups["m1"] == {"xinput.xm1"}
+    assert groups["m2"] == {"xinput.xm2"}
+    assert groups["msf"] == {"xfollower.xmsf"}
+    assert groups["msk"] == {"xfollower.xmsk"}
+    assert groups["rq"] == {"xtank.xrq1", "xtank.xrq2"}
+
+
+@pytest.mark.xfail(strict=True, reason="nets keep their case while ngspice folds it, so an upper-case "
+                                       "netlist puts every device in other")
+def test_groups_of_an_upper_case_core():
+    text = case("core_flat.spice").upper()
+    model.expose_gate(text)
+    groups = groups_of(model.leaf_devices(text))
+    assert groups.get("m1") == {"x0", "x1"}
+
+
+# RAW FILES
+
+RAW = """Title: ilmatch model bench, block characterisation
+Date: Thu Dec 24 01:38:39  2026
+Command: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise.m.xdut.x0.msky130_fd_pr__nfet_01v8\tvoltage-density
+\t3\tonoise.m.xdut.x0.msky130_fd_pr__nfet_01v8.id\tvoltage-density
+\t4\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t2.440000000000000e+09
+\t2.902369499563347e-03
+\t9.958706006289074e-18
+\t9.328008314114859e-18
+\t2.902369499563348e-13
+
+"""
+
+
+def write_raw(tmp_path, text):
+    path = tmp_path / "noise_drn.raw"
+    path.write_text(text)
+    return str(path)
+
+
+def test_raw_file_reads_back(tmp_path):
+    assert model.read_raw(write_raw(tmp_path, RAW)) == {
+        "frequency": 2.44e9,
+        "inoise_spectrum": 2.902369499563347e-03,
+        "onoise.m.xdut.x0.msky130_fd_pr__nfet_01v8": 9.958706006289074e-18,
+        "onoise.m.xdut.x0.msky130_fd_pr__nfet_01v8.id": 9.328008314114859e-18,
+        "onoise_spectrum": 2.902369499563348e-13,
+    }
+
+
+@pytest.mark.parametrize("text", [
+    RAW.replace("\t2.902369499563348e-13\n", ""),
+    RAW.split("Values:")[0] + "Values:\n",
+    RAW.replace("9.328008314114859e-18", "9.328008314114859e-18,0.0"),
+    RAW.replace("9.328008314114859e-18", "drn"),
+    RAW.replace("9.328008314114859e-18", "nan"),
+    RAW.replace("No. Variables: 5", "No. Variables: 6"),
+    RAW.replace("No. Variables: 5", "No. Variables: five"),
+    RAW.replace("Values:", "Binary:"),
+    RAW.replace("Variables:\n", ""),
+])
+def test_broken_raw_file(tmp_path, text):
+    with pytest.raises(TableError):
+        model.read_raw(write_raw(tmp_path, text))
+
+
+def test_missing_raw_file(tmp_path):
+    with pytest.raises(TableError):
+        model.read_raw(str(tmp_path / "noise_drn.raw"))
+
+
+# NOISE SUMS
+
+MOS_PARTS = ["1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb",
+             "rd", "rg", "rs"]
+
+
+def mos_noise(path, total):
+    """A transistor's total and its parts as ngspice names them, the parts summing to the total."""
+    name = f"onoise.m.xdut.{path}.m{NFET}"
+    found = {name: total}
+    for part in MOS_PARTS:
+        found[f"{name}.{part}"] = {"id": 0.8 * total, "1overf": 0.6 * total}.get(part, 0.0)
+    return found
+
+
+def resistor_noise(path, body, head):
+    found = {}
+    for segment, total in (("rbody", body), ("rhead", head)):
+        name = f"onoise_r.xdut.{path}.{segment}"
+        found.update({name: total, f"{name}_thermal": 0.8 * total, f"{name}_1overf": 0.6 * total})
+    return found
+
+
+def noise_table(*sources):
+    raw = {"frequency": 2.44e9, "inoise_spectrum": 1e-9}
+    for source in sources:
+        raw.update(source)
+    totals = [value for name, value in raw.items()
+              if name.startswith("onoise") and not name.endswith(("_thermal", "_1overf"))
+              and name.rsplit(".", 1)[-1] not in MOS_PARTS]
+    raw["onoise_spectrum"] = math.sqrt(sum(value ** 2 for value in totals))
+    return raw
+
+
+def test_flat_core_noise_is_summed_in_power_by_group():
+    raw = noise_table(mos_noise("x0", 3e-13), mos_noise("x1", 4e-13), mos_noise("x2", 1e-13),
+                      mos_noise("x4", 5e-14), mos_noise("x10", 6e-14),
+                      resistor_noise("x7.x0", 2e-13, 1e-14))
+    groups = model.group_noise(raw, model.leaf_devices(case("core_flat.spice")))
+    assert groups == pytest.approx({
+        "m1": (9e-26 + 16e-26) / 1e-4,
+        "m2": 1e-26 / 1e-4,
+        "msf": 2.5e-27 / 1e-4,
+        "other": 3.6e-27 / 1e-4,
+        "rq": (4e-26 + 1e-28) / 1e-4,
+        "total": raw["onoise_spectrum"] ** 2 / 1e-4,
+    }, rel=1e-12)
+    parts = sum(value for name, value in groups.items() if name != "total")
+    assert parts == pytest.approx(groups["total"], rel=1e-12)
+
+
+def test_hierarchical_core_noise_by_group():
+    raw = noise_table(mos_noise("xinput.xm1", 2e-13), mos_noise("xfollower.xmsk", 1e-13),
+                      resistor_noise("xtank.xrq1", 3e-14, 1e-15),
+                      resistor_noise("xtank.xrq2", 4e-14, 2e-15),
+                      resistor_noise("xgbias.xrb1", 5e-14, 0.0))
+    groups = model.group_noise(raw, model.leaf_devices(case("core_hier.spice")))
+    assert groups == pytest.approx({
+        "m1": 4e-26 / 1e-4,
+        "msk": 1e-26 / 1e-4,
+        "rq": (9e-28 + 1e-30 + 16e-28 + 4e-30) / 1e-4,
+        "other": 25e-28 / 1e-4,
+        "total": raw["onoise_spectrum"] ** 2 / 1e-4,
+    }, rel=1e-12)
+
+
+def test_density_is_divided_by_the_probe():
+    devices = {"x0": (NFET, ["mid", "g", "src", "vss"])}
+    groups = model.group_noise(noise_table(mos_noise("x0", 1e-12)), devices)
+    assert model.PROBE == 0.01
+    assert groups["m1"] == pytest.approx(1e-20)
+    assert groups["total"] == pytest.approx(1e-20)
+
+
+def test_noise_of_a_device_missing_from_the_netlist():
+    devices = model.leaf_devices(case("core_flat.spice"))
+    with pytest.raises(TableError, match="matches no device"):
+        model.group_noise(noise_table(mos_noise("x0", 1e-13), mos_noise("x15", 1e-13)), devices)
+
+
+def test_device_path_claims_no_longer_name():
+    devices = {"x1": (NFET, ["mid", "g", "src", "vss"])}
+    with pytest.raises(TableError, match="matches no device"):
+        model.group_noise(noise_table(mos_noise("x10", 1e-13)), devices)
+
+
+def test_noise_source_outside_the_core():
+    devices = model.leaf_devices(case("core_flat.spice"))
+    raw = noise_table(mos_noise("x0", 1e-13), {"onoise_r.rp_out": 1e-14})
+    with pytest.raises(TableError, match="not in the core"):
+        model.group_noise(raw, devices)
+
+
+@pytest.mark.xfail(strict=True, raises=KeyError,
+                   reason="a table without onoise_spectrum raises KeyError, which main does not catch")
+def test_noise_table_without_its_total():
+    raw = noise_table(mos_noise("x0", 1e-13))
+    del raw["onoise_spectrum"]
+    with pytest.raises(TableError):
+        model.group_noise(raw, model.leaf_devices(case("core_flat.spice")))
+
+
+# TAYLOR FITS
+
+def coefficients_about(polynomial, center):
+    """Coefficients of the same polynomial in powers of (x - center)."""
+    return [sum(polynomial[power] * math.comb(power, order) * center ** (power - order)
+                for power in range(order, len(polynomial)))
+            for order in range(len(polynomial))]
+
+
+@pytest.mark.parametrize("polynomial", [
+    [1.47e-3, 27e-3, 0.11, -0.42],
+    [1.47e-3, 27e-3, 0.11, -0.42, 1.3, -2.2],
+    [-0.8e-3, -31e-3, 0.05, 0.9, -3.0, 7.5],
+])
+@pytest.mark.parametrize("center", [0.0, 0.7234, 1.1])
+def test_taylor_coefficients_of_a_known_polynomial(polynomial, center):
+    x = np.arange(center - 0.15, center + 0.15, 1e-3)
+    y = np.polynomial.polynomial.polyval(x, polynomial)
+    expected = coefficients_about(polynomial, center)[1:4]
+    assert model.taylor(x, y, center, 0.1) == pytest.approx(expected, rel=1e-9, abs=1e-12)
+
+
+def test_taylor_uses_only_the_span():
+    polynomial = [1.47e-3, 27e-3, 0.11, -0.42, 1.3]
+    x = np.arange(0.4, 1.2, 2e-3)
+    y = np.polynomial.polynomial.polyval(x, polynomial)
+    outside = np.abs(x - 0.75) > 0.1 + 1e-9
+    y[outside] += np.exp(10 * x[outside])
+    expected = coefficients_about(polynomial, 0.75)[1:4]
+    assert model.taylor(x, y, 0.75, 0.1) == pytest.approx(expected, rel=1e-9)
+
+
+def test_taylor_needs_twice_the_degree_in_points():
+    x = 0.7 + 1e-3 * np.arange(-8, 9)
+    y = 1.5e-3 + 27e-3 * (x - 0.7)
+    enough = 2 * model.POLY_DEGREE
+    assert model.taylor(x[:enough], y[:enough], 0.7, 0.1)[0] == pytest.approx(27e-3)
+    with pytest.raises(ValueError):
+        model.taylor(x[:enough - 1], y[:enough - 1], 0.7, 0.1)
+    with pytest.raises(ValueError):
+        model.taylor(x, y, 0.7, 0.0055)
