@@ -167,8 +167,6 @@ def test_groups_of_the_hierarchical_core():
     assert groups["rq"] == {"xtank.xrq1", "xtank.xrq2"}
 
 
-@pytest.mark.xfail(strict=True, reason="nets keep their case while ngspice folds it, so an upper-case "
-                                       "netlist puts every device in other")
 def test_groups_of_an_upper_case_core():
     text = case("core_flat.spice").upper()
     model.expose_gate(text)
@@ -331,8 +329,6 @@ def test_noise_source_outside_the_core():
         model.group_noise(raw, devices)
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError,
-                   reason="a table without onoise_spectrum raises KeyError, which main does not catch")
 def test_noise_table_without_its_total():
     raw = noise_table(mos_noise("x0", 1e-13))
     del raw["onoise_spectrum"]
