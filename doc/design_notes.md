@@ -138,8 +138,83 @@ MSF's current and gm at every corner (`make operating`, schematic):
 
 MSF carries 0.65 mA at ss_cold against the 0.7 mA of the linearity budget, and MSK's gm is up
 to 3.1 mS against 2.5 mS. The noise row holds with this follower (3.83 dB at ss_hot,
-extracted). Whether the IIP3 row holds is for the model's two-tone records to show, so the
-item stays open.
+extracted), and the linearity records under "Verilog-A model" show that the IIP3 row holds too.
+
+## Verilog-A model
+
+The model (`model/ilmatch.va`) is the amplifier with its board: Lg, RG and Ls with their
+losses, Cdc, the gate network, M1, the cascode node, the tank with Ld, and the follower into the
+mixer's 150 fF. Every voltage in it is a swing about the operating point. The bench
+(`benches/model.py`) takes its parameters at each corner from the netlist that signoff
+supplies, and never from the whole circuit's gain:
+
+- **Operating point and reference.** The board with the core gives the bias of g, src, drn and
+  out, and the transistors' AC gain and noise figure at 2.44 GHz.
+- **Block runs.** The core alone, with g brought out as a port and rfin, g, src, drn and out
+  each held at its bias through a 10 mohm noiseless probe. M1's current against its gate
+  (1 mV steps) gives g1, g2 and g3 from a sixth-order fit over ±0.1 V. MSF's current against
+  drn with out held gives its gm and its own square and cubic terms, and the sweep of out gives
+  the body effect with MSK's output conductance, and MSK's current where MSF cuts off. A small
+  drive at 2.44 GHz on each node in turn gives Cdc, the pad, Cgs, the source-to-gate
+  transcapacitance, the gate shunt, the source capacitance, gmb, the cascode ratio, MSF's gate
+  capacitance and out's own. The tank (Rp and C) is read with out loaded by the mixer alone.
+- **Noise.** Three .noise runs give the short-circuit noise current at g, drn and out, split by
+  device: M1 (referred back through the cascode ratio to its own drain), M2, RQ and the rest at
+  drn, MSF and MSK with its gate bias at out, and RB with the bias behind it at g. The coils and
+  RG are thermal at the corner's temperature in the model itself.
+
+M2 is taken with M1's transconductance (same fingers, same current), and the cascode node's
+capacitance is set so that the model gives the measured cascode ratio at 2.44 GHz. Both cubics
+are held flat past their turning points, and the total currents of M1 and MSF cut off smoothly at
+zero, so a large swing can neither turn a current back nor take it below zero. The model's
+compression point comes from these limits, outside the range of the fits, and is printed
+without a transistor comparison.
+
+The two-tone run on the model puts tones at 2.43 and 2.45 GHz from -46 to -34 dBm per tone in
+3 dB steps and reads the products over two periods of the spacing, after 95 ns. The intercept is
+taken with the slopes held at 1 and 3 once the fitted slopes are within 0.15 and 0.3 of them.
+The compression sweep is one tone at 2.44 GHz from -36 to 0 dBm.
+
+The model against the transistors at each corner, both on the extracted core (`make
+linearity`; the model's figures are those of the model bench, which signoff runs in CI, and the
+transistors' two-tone is the bench `two_tone` of `benches/records.toml`, the same tones and
+levels on the board with the extracted core, 2 ps steps):
+
+| Corner | Gain error | NF error | IIP3, model | IIP3, transistors | Model minus transistors | P1dB, model |
+|---|---|---|---|---|---|---|
+| tt | 0.04 dB | 0.21 dB | -6.01 dBm | -6.03 dBm | +0.03 dB | -12.4 dBm |
+| ss_cold | 0.05 dB | 0.23 dB | -9.39 dBm | -9.86 dBm | +0.47 dB | -15.5 dBm |
+| ss_hot | 0.06 dB | 0.28 dB | -7.62 dBm | not run | | -13.4 dBm |
+| ff_cold | 0.09 dB | 0.12 dB | -6.03 dBm | -6.22 dBm | +0.19 dB | -12.8 dBm |
+| ff_hot | 0.04 dB | 0.17 dB | -4.11 dBm | not run | | -15.4 dBm |
+
+The model is within 0.5 dB of the transistors' IIP3 where both ran, so it was not mended
+further (the bar for mending is 1 dB). It reads high at every one of them, most at ss_cold, and
+its noise figure reads 0.1 to 0.3 dB above the transistors'. At -46 dBm per tone the
+transistors' IM3 at tt is -107.5 dBm against the model's -107.6 dBm, so the transient's error
+is well under the products. The parameters behind these figures, at every corner, are written
+by the bench into `parameters.txt` in its run folder and copied to `build/records/linearity`.
+
+| Corner | I(M1) | g1 | g2 | g3 | Sink current | gm(MSF) | MSF square | MSF cube | Cascode ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.32 mA | 31.4 mS | 0.157 A/V² | 0.182 A/V³ | 0.96 mA | 16.1 mS | 0.111 A/V² | 0.301 A/V³ | 0.982 |
+| ss_cold | 1.56 mA | 27.3 mS | 0.178 A/V² | 0.291 A/V³ | 0.66 mA | 13.6 mS | 0.117 A/V² | 0.421 A/V³ | 0.974 |
+| ss_hot | 2.20 mA | 28.1 mS | 0.137 A/V² | 0.170 A/V³ | 0.92 mA | 13.6 mS | 0.088 A/V² | 0.249 A/V³ | 0.976 |
+| ff_cold | 2.48 mA | 38.5 mS | 0.195 A/V² | 0.045 A/V³ | 0.99 mA | 21.1 mS | 0.180 A/V² | 0.541 A/V³ | 0.989 |
+| ff_hot | 3.45 mA | 35.4 mS | 0.117 A/V² | -0.001 A/V³ | 1.29 mA | 18.0 mS | 0.101 A/V² | 0.188 A/V³ | 0.986 |
+
+I(M1) here is read in the block run with src held at its bias. With MSF's square and cube set
+to zero in a copy of the tt model, the IIP3 rose from -6.0 to +0.5 dBm, and with M1's set to
+zero it fell to -6.8 dBm, so the follower sets the IIP3 and M1's own products partly cancel
+it.
+
+### Follower sink, settled
+
+MSF carries 0.66 mA at ss_cold (sink current of the block run) against the 0.7 mA of the
+budget, and its gm is 13.6 mS against 15 mS. The rows hold with it: IIP3 is -9.39 dBm on the
+model and -9.86 dBm on the transistors at ss_cold, the worst corner, and NF is 3.83 dB at
+ss_hot against 4.5 dB. The transistors' margin at ss_cold is 0.14 dB. A sink of 24 fingers
+(about 0.8 mA at ss_cold, 0.4 mW more) is the first lever if the margin must grow.
 
 ## Failures met
 
@@ -191,6 +266,31 @@ come from block runs in plain ngspice, without the sign-off mode of the first no
 - **gm1_rs moved on extraction.** The tt figure is 44.08 on the schematic and 44.56 on the
   extracted core, 1.1 % apart, because the drawn fingers carry their own diffusion areas and
   spacings. The row's window is taken around the extracted figure, on which it is judged.
+- **Model gain 0.8 to 2.6 dB high.** The model read 19.32 dB at tt, and 21.18 dB once the
+  source capacitance was added, against 18.55 dB from the transistors, while the same elements
+  solved from the block runs' admittances in numpy gave 18.59 dB. The
+  source node barely moved: with a white_noise contribution on the same node pair as other
+  contributions, ngspice solved the model's AC analysis wrongly (two such sources were enough).
+  Each noise source now sits on a branch of its own, and the model reads 18.59 dB.
+- **Follower IM3 14 dB high.** MSF's gate capacitance was counted from out to ground and from
+  drn to ground, so the follower had to drive about 140 fF more than it does, with its full
+  swing. The model's IM3 at -27 dBm per tone was -34.5 dBm against -48.1 dBm from a transistor
+  two-tone run. MSF's gate capacitance now joins drn and out in the model, and the tank's C is
+  read with it taken out.
+- **Follower cubic in the wrong variable.** A cubic in out's lag behind af·V(drn), from a sweep
+  of out alone, put the IM3 at -27 dBm 5.8 dB under the transistors' (IIP3 2.9 dB optimistic).
+  MSF's square and cubic terms are now read from its gate with out held, and the sweep of out
+  gives only the linear body effect and MSK's output conductance. The IM3 then read -48.6 dBm
+  against -48.1 dBm.
+- **IM3 null in the sweep.** With the tones from -36 to -21 dBm the model's M1 and follower
+  products cancelled near -21 dBm at tt and the IM3 slope read 2.6. The sweep now runs from
+  -46 to -34 dBm, where the slope is 3.0 to 3.1 at every corner.
+- **Model stopped at ff_hot.** At -2 dBm in the compression sweep ngspice stopped with a time
+  step too small, because M1's cubic turned back below its minimum and gave a second solution.
+  The cubics are now held flat past their turning points.
+- **Device parameters with spaces.** The noise split read every device of the schematic netlist
+  as "other", because xschem's quoted expressions (ad='int((nf+1)/2) * W/nf * 0.29') split into
+  extra nets. Quoted and braced expressions are replaced before the line is split.
 
 ## Open after the first cut
 
