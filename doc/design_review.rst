@@ -31,8 +31,9 @@ a second review of the bias after the first build had been measured at every cor
      - serious
      - Ctot counts 1.86 Cgd1 and the gate wire, the gain carries a loss factor near 0.8, Rp
        rises to 150 ohm, and M1 and M2 share diffusion.
-     - The gain and function rows at every corner. The model's gain_error_db is still to
-       come.
+     - The gain and function rows at every corner, and the model_gain row, whose model
+       carries the measured gate shunt and cascode ratio (0.974 to 0.989) and reads within
+       0.09 dB of the transistors.
    * - R3
      - A core device of 1 um² at L 0.15 um gives sigma(gm1) of 7 to 13 %, a 20-sample gain
        range of 1.5 to 2.6 dB, and fails the 3 dB spread.
@@ -47,7 +48,10 @@ a second review of the bias after the first build had been measured at every cor
      - serious
      - g1, g2 and g3 from M1's sweep with M1's model current through Ls, and the follower's
        own cubic term and current limit.
-     - The iip3 and model_gain rows, with the model still to come.
+     - The iip3 and model_gain rows at every corner, and ``make linearity``, whose
+       transistor two-tone runs read within 0.5 dB of the model at tt, ss_cold and ff_cold.
+       The follower sets the IIP3, and its MSF Cgs between drn and out had to be modelled as
+       such (design notes, failures).
    * - R5
      - A 50 ohm S-parameter port on out asks the follower for 17 mA, and a dead bias makes a
        passive two-port that passes mu of at least 1.
@@ -71,7 +75,9 @@ a second review of the bias after the first build had been measured at every cor
      - moderate
      - Qin is capped at 1.2, M1's IP3 is budgeted at -40 C, and MSF carries at least 0.7 mA at
        ss_cold.
-     - The iip3 row, with the model still to come.
+     - The iip3 row at every corner: -9.39 dBm on the model at ss_cold, and -9.86 dBm from
+       the transistors' two-tone there (``make linearity``). MSF carries 0.66 mA at ss_cold,
+       under the 0.7 mA of the fix, and the rows hold with it.
    * - R8
      - RS and the MIM move together, so wT falls to 0.77 times at ss_hot and rises to 1.34
        times at ff_cold, and the old detuning rule allowed -7 dB of S11.
@@ -102,7 +108,9 @@ a second review of the bias after the first build had been measured at every cor
      - The model carries noise sources for RB, M2, RQ, MSF and MSK with coefficients from the
        block runs, and its bench compares its noise figure with the transistors' against a
        stated difference.
-     - The model, still to come.
+     - The model_nf row of our own (at most 0.5 dB) at every corner, 0.28 dB at worst
+       (ss_hot). Each group's density comes from a .noise run of the core with its nodes
+       held.
    * - R12
      - With the first bias the five corners spanned 16.56 to 19.86 dB, wider than the same
        circuit with an ideal fixed current into MR (17.40 to 19.96 dB). gm1 ran from 21.4 to

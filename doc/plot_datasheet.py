@@ -28,7 +28,6 @@ RAMP_END = 10e-6  # supply source of the startup bench, 0 V to vdd
 SETTLE_CHECK = 12e-6  # compared with the value at SETTLE_FINAL by measure.settle_percent
 SETTLE_FINAL = 40e-6
 VIEW_END = 20e-6
-FIT_POINTS = 3  # lowest input powers taken as small-signal for the intercept lines
 
 
 class PlotError(Exception):
@@ -180,8 +179,9 @@ def plot_startup(tables, output):
 
 
 def intercept(table):
-    """Input IIP3 and the gains of the slope-1 and slope-3 lines through the lowest points."""
-    order = np.argsort(table["pin_dbm"])[:FIT_POINTS]
+    """Input IIP3 and the gains of the slope-1 and slope-3 lines through every point, as the
+    model bench takes them."""
+    order = np.argsort(table["pin_dbm"])
     pin = table["pin_dbm"][order]
     fundamental_offset = float(np.mean(table["fund_dbm"][order] - pin))
     im3_offset = float(np.mean(table["im3_dbm"][order] - 3 * pin))
@@ -225,7 +225,9 @@ def plot_linearity(models, transistors, iip3_min, output):
     axis.set_xlabel("input power per tone (dBm)")
     axis.set_ylabel("output power per tone (dBm)")
     axis.legend(handles=handles, fontsize=6, loc="lower right")
-    finish(figure, axis, "two-tone model", output)
+    axis.text(0.01, 0.99, "transistor points: two_tone bench of make linearity", fontsize=6,
+              transform=axis.transAxes, verticalalignment="top")
+    finish(figure, axis, "model bench", output)
 
 
 # LINEARITY INPUTS

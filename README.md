@@ -13,8 +13,8 @@ to 85 C, on 1.8 V devices only. The circuit has no logic and is on whenever the 
 ## Block diagram
 
 ```
- 50 ohm    Lg 9.3 nH   RG 4.8   +------------------------- ilmatch_core --------------------------+
- source ---- coil ---------------| rfin --Cdc--+--------> M1 --> M2 (vcas) ----------+---- drn --|-- Ld 3.7 nH -- vdd
+ 50 ohm    Lg 8.0 nH   RG 4.8   +------------------------- ilmatch_core --------------------------+
+ source ---- coil ---------------| rfin --Cdc--+--------> M1 --> M2 (vcas) ----------+---- drn --|-- Ld 3.4 nH -- vdd
                                 |             |         |   Cex g-s                |           |
                                 |   RB from vbn          +------------------- src --|-- Ls 0.7 nH -- vss
                                 |                                                  Ct, RQ      |
@@ -32,11 +32,16 @@ to 85 C, on 1.8 V devices only. The circuit has no logic and is on whenever the 
 | `lna_follower` | MSF (36 x 5 um) and the long-channel sink MSK | drn out vbsk vdd vss |
 | `ilmatch_core` | the five cells, kit devices only | vdd vss rfin src drn out |
 
+The datasheet, with the electrical table over the corners and the main curves, is
+[doc/datasheet.md](doc/datasheet.md).
+
 The leaf cells are xschem schematics in `cells/`. The core (`spice/ilmatch_core.spice`) and the
 coils (`spice/coils.spice`) are hand-written SPICE, and the benches are plain ngspice decks in
 `benches/`, whose figures are computed from their tables by `benches/measure.py`. The bias
 loop's bench (`benches/loop.py`) cuts the loop at the gates of MB2 in the netlist that signoff
-supplies and reduces two injection runs to the loop gain.
+supplies and reduces two injection runs to the loop gain. The Verilog-A model
+(`model/ilmatch.va`) is fitted at each corner by its own bench (`benches/model.py`) from block
+runs of the same netlist, and compared with the transistors' gain and noise figure.
 
 ## Results
 
@@ -56,8 +61,8 @@ corners. Mismatch is 20 fixed-seed samples at tt on the ac bench.
 | bias settling 2 us after a 10 us ramp | at most 5 % | under 0.001 % | under 0.001 % | met |
 | stability, least mu from 0.1 to 20 GHz | at least 1 | 1.30 | 1.24 (ss_cold) | met |
 | power at typical | at most 10 mW | 6.46 mW | | met |
-| IIP3 (model) | at least -10 dBm | | | model not built |
-| model against transistors | at most 1 dB | | | model not built |
+| IIP3, two tones (model) | at least -10 dBm | -6.01 dBm | -9.39 dBm (ss_cold) | met |
+| model gain against transistors | at most 1 dB | 0.04 dB | 0.09 dB (ff_cold) | met |
 
 Rows of our own in the same run:
 
@@ -67,6 +72,7 @@ Rows of our own in the same run:
 | bias loop, return ratio at DC | at most 0.8 | 0.556 | 0.543 to 0.574 |
 | bias loop, peak return ratio | at most 0.9 | 0.556 | 0.543 to 0.574 |
 | bias loop, phase margin | at least 45 degrees | 180 (never reaches 1) | 180 |
+| model NF against transistors | at most 0.5 dB | 0.21 dB | 0.12 (ff_cold) to 0.28 dB (ss_hot) |
 
 `signoff run signoff/ilmatch_core.toml` holds the drawn core to zero DRC errors in KLayout and
 Magic, an LVS match and the gain of the extracted core at every corner (gain_drawn, the same
@@ -78,8 +84,8 @@ The plot is made by `doc/plot_ac.py` (`make plots`) from the ac tables of that r
 
 Stretch rows: S11 at most -15 dB is met at every corner (-17.1 dB worst), and NF at most 3.5 dB
 is missed at ss_hot (3.83 dB). Every open item is listed in `signoff/pending`, which CI prints.
-The runs kept outside CI (the crossings, the operating points and the comparison with a fixed
-bias current, `make records`) are in `doc/design_notes.md`.
+The runs kept outside CI (the crossings, the operating points, the comparison with a fixed
+bias current and the linearity sweeps, `make records`) are in `doc/design_notes.md`.
 
 ## Layout
 
@@ -133,24 +139,27 @@ The tests, pytest on the measurement code and then `signoff run` on each configu
 
     make test
 
-The layout, its picture and the plot of the ac tables:
+The layout, its picture and the datasheet's plots (these need the tables of a finished signoff
+run, and the linearity plot the records of `make linearity`):
 
     make layout layout-plot plots
 
 The runs kept outside CI, each writing what signoff printed into `build/records/`: the
 crossings of the specification's ranges on the extracted core, the device operating points on
-the schematic, and the ac bench against an ideal fixed bias current:
+the schematic, the ac bench against an ideal fixed bias current, and the model's two-tone and
+compression sweeps at every corner beside the transistors' two-tone at tt, ss_cold and ff_cold:
 
-    make crossings operating fixed-current
+    make crossings operating fixed-current linearity
 
 CI runs `.ci/run`, which installs pytest and matplotlib in a virtual environment under
-`build/`, builds the netlists and the layout, and calls `make test`.
+`build/`, builds the netlists, the model and the layout, and calls `make test`.
 
 ## Tools
 
 - `signoff`, the sign-off command of this machine, which simulates every bench at the five
   corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is
   signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-- ngspice 45, xschem, Magic, KLayout and the sky130A PDK under `$PDK_ROOT`.
+- ngspice 45, xschem, Magic, KLayout, OpenVAF (for the Verilog-A model) and the sky130A PDK
+  under `$PDK_ROOT`.
 - Python 3 with NumPy, pytest for the tests, and the klayout module of `$PYTHON_EXE` for the
   layout picture.
