@@ -1,13 +1,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import TableError, guard_failures, read_table  # noqa: E402
+from runs import NetlistError, logical_lines, signoff_paths, simulate  # noqa: E402
 
 # The loop is cut at the gates of MB2, between vgn (driven by MB1 and MP1) and MB2.
 DRIVEN, GATE = "vgn", "vgp"
@@ -44,21 +44,7 @@ wrdata {run}.txt v_driven v_cut i_cut
 """
 
 
-class NetlistError(Exception):
-    pass
-
-
 # NETLIST
-
-def logical_lines(text):
-    """SPICE lines with their '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def net_is(net, name):
@@ -148,24 +134,11 @@ def phase_margin_deg(frequency, ratio):
 
 # BENCH
 
-def simulate(folder, run, deck):
-    path = os.path.join(folder, f"{run}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, f"{run}.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stdout.lower():
-        raise RuntimeError(f"ngspice failed on the {run} run (see {run}.log)")
-
-
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist_path = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist_path):
-        print("loop.py: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+    paths = signoff_paths("loop.py")
+    if paths is None:
         return 2
+    folder, header, netlist_path = paths
     root = os.getcwd()
 
     try:

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -10,6 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import linearity  # noqa: E402
 from measure import (F0, TableError, guard_failures, noise_figure_db, read_table,  # noqa: E402
                      tone_amplitude, transducer_gain_db)
+from runs import NetlistError, logical_lines, signoff_paths, simulate  # noqa: E402
 
 OMEGA = 2 * math.pi * F0
 CLOAD = 150e-15
@@ -27,10 +27,6 @@ FOLLOWER_SPAN = 0.1
 POLY_DEGREE = 6
 
 FAILED = {"iip3_dbm": -100.0, "gain_error_db": 100.0, "nf_error_db": 100.0, "p1db_dbm": -100.0}
-
-
-class NetlistError(Exception):
-    pass
 
 
 # DECKS
@@ -165,17 +161,6 @@ wrdata {run}.txt vout vemf"""
 
 
 # NETLIST
-
-def logical_lines(text):
-    """SPICE lines with their '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
 
 def expose_gate(text):
     """The netlist with ilmatch_core's gate net g added to its ports."""
@@ -407,18 +392,6 @@ def noise_parameters(folder, devices, cascode):
 
 # RUNS
 
-def simulate(folder, run, deck):
-    path = os.path.join(folder, f"{run}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, f"{run}.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small",
-                                           result.stdout + result.stderr):
-        raise RuntimeError(f"ngspice failed on the {run} run (see {run}.log)")
-
-
 def blocks_deck(header, netlist, point):
     probes = []
     for node in HELD:
@@ -447,8 +420,16 @@ def model_deck(run, values, source, analysis):
                         parameters=text, source=source, analysis=analysis)
 
 
+def two_tone_row(folder, run, level):
+    """Per-tone input, and the output fundamental and IM3 of one run, lower and upper averaged."""
+    table = read_table(os.path.join(folder, f"{run}.txt"), ["time", "vout"])
+    products = linearity.two_tone_products(table["time"], table["vout"], *TONES, TONE_PERIODS)
+    fund = 0.5 * (products["fund_low"] + products["fund_high"])
+    im3 = 0.5 * (products["im3_low"] + products["im3_high"])
+    return level, linearity.output_dbm(fund), linearity.output_dbm(im3)
+
+
 def two_tone(folder, values):
-    """Per-tone input power and the output fundamental and IM3 (lower and upper averaged)."""
     f1, f2 = TONES
     spacing = (f2 - f1) / TONE_PERIODS
     rows = []
@@ -460,11 +441,7 @@ def two_tone(folder, values):
         stop = 100e-9 + 1 / spacing
         simulate(folder, run, model_deck(run, values, source,
                                          TRANSIENT.format(stop=stop, start=95e-9, run=run)))
-        table = read_table(os.path.join(folder, f"{run}.txt"), ["time", "vout"])
-        products = linearity.two_tone_products(table["time"], table["vout"], f1, f2, TONE_PERIODS)
-        fund = 0.5 * (products["fund_low"] + products["fund_high"])
-        im3 = 0.5 * (products["im3_low"] + products["im3_high"])
-        rows.append((level, linearity.output_dbm(fund), linearity.output_dbm(im3)))
+        rows.append(two_tone_row(folder, run, level))
     return np.array(rows)
 
 
@@ -491,12 +468,10 @@ def write_sweep(path, names, rows):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist_path = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist_path):
-        print("model.py: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+    paths = signoff_paths("model.py")
+    if paths is None:
         return 2
+    folder, header, netlist_path = paths
     root = os.getcwd()
 
     try:

@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -9,6 +8,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import linearity  # noqa: E402
 import model  # noqa: E402
+import runs  # noqa: E402
 from measure import TableError, guard_failures, read_table  # noqa: E402
 
 PARALLEL = 5  # ngspice runs at once, one thread each
@@ -42,17 +42,15 @@ wrdata {run}.txt vout
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        print("two_tone.py: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+    paths = runs.signoff_paths("two_tone.py")
+    if paths is None:
         return 2
+    folder, header, netlist = paths
     f1, f2 = model.TONES
 
     # The bias is at its operating point from the start, so 25 ns lets the input network and
     # the tank settle before the window of two periods of the tone spacing.
-    runs = []
+    levels = []
     for level in model.TWO_TONE_DBM:
         run = f"two_tone_{-int(level)}"
         amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
@@ -61,18 +59,18 @@ def main():
                            start=25e-9, stop=26e-9 + model.TONE_PERIODS / (f2 - f1))
         with open(os.path.join(folder, f"{run}.sp"), "w") as handle:
             handle.write(deck)
-        runs.append((level, run))
+        levels.append((level, run))
 
     failed = []
-    for first in range(0, len(runs), PARALLEL):
+    for first in range(0, len(levels), PARALLEL):
         batch = [(run, subprocess.Popen(["ngspice", "-b", f"{run}.sp"], cwd=folder,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True))
-                 for _, run in runs[first:first + PARALLEL]]
+                 for _, run in levels[first:first + PARALLEL]]
         for run, process in batch:
             output = process.communicate()[0]
             with open(os.path.join(folder, f"{run}.log"), "w") as handle:
                 handle.write(output)
-            if process.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small", output):
+            if runs.failed(output, process.returncode):
                 failed.append(run)
     if failed:
         print(f"two_tone.py: ngspice failed on {', '.join(failed)}", file=sys.stderr)
@@ -80,15 +78,10 @@ def main():
 
     try:
         rows, failures = [], []
-        for level, run in runs:
+        for level, run in levels:
             failures += guard_failures(read_table(os.path.join(folder, f"{run}_op.txt"),
                                                   ["i_m1", "i_core"]))
-            table = read_table(os.path.join(folder, f"{run}.txt"), ["time", "vout"])
-            products = linearity.two_tone_products(table["time"], table["vout"], f1, f2,
-                                                   model.TONE_PERIODS)
-            fund = 0.5 * (products["fund_low"] + products["fund_high"])
-            im3 = 0.5 * (products["im3_low"] + products["im3_high"])
-            rows.append((level, linearity.output_dbm(fund), linearity.output_dbm(im3)))
+            rows.append(model.two_tone_row(folder, run, level))
         rows = np.array(rows)
         model.write_sweep(os.path.join(folder, "twotone.txt"), ["pin_dbm", "fund_dbm", "im3_dbm"], rows)
         iip3 = linearity.intercept_dbm(rows[:, 0], rows[:, 1], rows[:, 2])
