@@ -156,8 +156,7 @@ wrdata model_noise.txt inoise_spectrum"""
 TRANSIENT = """option reltol=1e-6 abstol=1e-15 vntol=1e-9
 tran 1p {stop} {start} 1p
 let vout = v(out)
-let vemf = v(emf)
-wrdata {run}.txt vout vemf"""
+wrdata {run}.txt vout"""
 
 
 # NETLIST
@@ -178,9 +177,9 @@ def subcircuits(text):
         words = re.sub(r"'[^']*'|\{[^}]*\}", "0", line).lower().split()
         if not words or words[0].startswith("*"):
             continue
-        keyword = words[0].lower()
+        keyword = words[0]
         if keyword == ".subckt":
-            name = words[1].lower()
+            name = words[1]
             found[name] = ([word for word in words[2:] if "=" not in word], [])
         elif keyword == ".ends":
             name = None
@@ -199,9 +198,9 @@ def leaf_devices(text, top="ilmatch_core"):
     def walk(cell, prefix, mapping):
         for words in cells[cell][1]:
             nets = [word for word in words[1:] if "=" not in word]
-            model, nets = nets[-1].lower(), nets[:-1]
+            model, nets = nets[-1], nets[:-1]
             nets = [mapping.get(net, prefix + net) for net in nets]
-            path = prefix + words[0].lower()
+            path = prefix + words[0]
             if model in cells:
                 walk(model, path + ".", dict(zip(cells[model][0], nets)))
             else:
@@ -420,6 +419,11 @@ def model_deck(run, values, source, analysis):
                         parameters=text, source=source, analysis=analysis)
 
 
+def emf_amplitude(level):
+    """Emf amplitude of a 50 ohm source whose available power is level (dBm)."""
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+
+
 def two_tone_row(folder, run, level):
     """Per-tone input, and the output fundamental and IM3 of one run, lower and upper averaged."""
     table = read_table(os.path.join(folder, f"{run}.txt"), ["time", "vout"])
@@ -434,7 +438,7 @@ def two_tone(folder, values):
     spacing = (f2 - f1) / TONE_PERIODS
     rows = []
     for level in TWO_TONE_DBM:
-        amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        amplitude = emf_amplitude(level)
         source = (f"vsrc emf tone2 dc 0 sin(0 {amplitude:.9g} {f1:.9g})\n"
                   f"vtwo tone2 0 dc 0 sin(0 {amplitude:.9g} {f2:.9g})\nrsrc emf rf 50 noisy=0")
         run = f"two_tone_{-int(level)}"
@@ -448,7 +452,7 @@ def two_tone(folder, values):
 def compression(folder, values):
     rows = []
     for level in COMPRESSION_DBM:
-        amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        amplitude = emf_amplitude(level)
         source = f"vsrc emf 0 dc 0 sin(0 {amplitude:.9g} {F0:.9g})\nrsrc emf rf 50 noisy=0"
         run = f"tone_{-int(level)}"
         stop = 100e-9 + 20 / F0
@@ -465,6 +469,15 @@ def write_sweep(path, names, rows):
         handle.write(" ".join(names) + "\n")
         for row in rows:
             handle.write(" ".join(f"{value:.6f}" for value in row) + "\n")
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model.py: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def main():
@@ -487,6 +500,12 @@ def main():
         point_table = read_table(os.path.join(folder, "op.txt"),
                                  ["i_m1", "i_core", "v_g", "v_src", "v_drn", "v_out"])
         failures = guard_failures(point_table)
+        # A dead or half-started core gives coefficients of a circuit that is not the
+        # amplifier, so it is not characterised.
+        if failures:
+            for failure in failures:
+                print(f"operating point outside the guard: {failure}", file=sys.stderr)
+            return report(FAILED)
         point = {name: float(column[0]) for name, column in point_table.items()}
         circuit_ac = read_table(os.path.join(folder, "circuit_ac.txt"), ["frequency", "vout", "vemf"])
         circuit_noise = read_table(os.path.join(folder, "circuit_noise.txt"),
@@ -526,18 +545,7 @@ def main():
     except (OSError, NetlistError, TableError, RuntimeError, ValueError, StopIteration) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
-
-    # A dead or half-started core gives coefficients of a circuit that is not the amplifier.
-    if failures:
-        for failure in failures:
-            print(f"operating point outside the guard: {failure}", file=sys.stderr)
-        figures = dict(FAILED)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model.py: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(figures)
 
 
 if __name__ == "__main__":

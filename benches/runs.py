@@ -35,14 +35,22 @@ def failed(output, returncode):
     return returncode != 0 or FAILURE.search(output) is not None
 
 
-def simulate(folder, run, deck):
-    """Write the deck as RUN.sp in the folder, run ngspice there and keep its log as RUN.log."""
-    path = os.path.join(folder, f"{run}.sp")
-    with open(path, "w") as handle:
+def launch(folder, run, deck):
+    """Write the deck as RUN.sp in the folder and start ngspice on it there."""
+    with open(os.path.join(folder, f"{run}.sp"), "w") as handle:
         handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
+    return subprocess.Popen(["ngspice", "-b", f"{run}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+
+
+def finish(folder, run, process):
+    """Wait for a launched run, keep its log as RUN.log, and raise if it failed."""
+    output = process.communicate()[0]
     with open(os.path.join(folder, f"{run}.log"), "w") as handle:
         handle.write(output)
-    if failed(output, result.returncode):
+    if failed(output, process.returncode):
         raise RuntimeError(f"ngspice failed on the {run} run (see {run}.log)")
+
+
+def simulate(folder, run, deck):
+    finish(folder, run, launch(folder, run, deck))

@@ -1,6 +1,4 @@
-import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -53,24 +51,19 @@ def main():
     levels = []
     for level in model.TWO_TONE_DBM:
         run = f"two_tone_{-int(level)}"
-        amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        amplitude = model.emf_amplitude(level)
         deck = DECK.format(level=level, header=header, netlist=netlist, root=os.getcwd(),
                            amplitude=amplitude, f1=f1, f2=f2, run=run,
                            start=25e-9, stop=26e-9 + model.TONE_PERIODS / (f2 - f1))
-        with open(os.path.join(folder, f"{run}.sp"), "w") as handle:
-            handle.write(deck)
-        levels.append((level, run))
+        levels.append((level, run, deck))
 
     failed = []
     for first in range(0, len(levels), PARALLEL):
-        batch = [(run, subprocess.Popen(["ngspice", "-b", f"{run}.sp"], cwd=folder,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True))
-                 for _, run in levels[first:first + PARALLEL]]
+        batch = [(run, runs.launch(folder, run, deck)) for _, run, deck in levels[first:first + PARALLEL]]
         for run, process in batch:
-            output = process.communicate()[0]
-            with open(os.path.join(folder, f"{run}.log"), "w") as handle:
-                handle.write(output)
-            if runs.failed(output, process.returncode):
+            try:
+                runs.finish(folder, run, process)
+            except RuntimeError:
                 failed.append(run)
     if failed:
         print(f"two_tone.py: ngspice failed on {', '.join(failed)}", file=sys.stderr)
@@ -78,7 +71,7 @@ def main():
 
     try:
         rows, failures = [], []
-        for level, run in levels:
+        for level, run, _ in levels:
             failures += guard_failures(read_table(os.path.join(folder, f"{run}_op.txt"),
                                                   ["i_m1", "i_core"]))
             rows.append(model.two_tone_row(folder, run, level))
