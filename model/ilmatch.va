@@ -58,7 +58,7 @@ module ilmatch(rf, out, gnd);
     parameter real smooth = 0.02;             // share of a bias current over which a device cuts off
 
     real rlg, rls, rld, kt4;
-    real vgs, drive, total, soft, id_m1, u, push, sf_total;
+    real vgs, drive, u, push;
 
     branch (rf, lg_end) coil_g;
     branch (s, ls_end) coil_s;
@@ -107,6 +107,22 @@ module ilmatch(rf, out, gnd);
         end
     endfunction
 
+    // A change in a bias current, with the total current cut off smoothly at zero over a
+    // share of the bias.
+    analog function real cutoff;
+        input bias, change, share;
+        real bias, change, share;
+        real soft, total;
+        begin
+            soft = share * bias;
+            total = bias + change;
+            if (total > 40 * soft)
+                cutoff = change;
+            else
+                cutoff = soft * ln(1 + exp(total / soft)) - bias;
+        end
+    endfunction
+
     analog begin
         rlg = coil_w0 * lgate / coil_q;
         rls = coil_w0 * lsource / coil_q;
@@ -135,13 +151,7 @@ module ilmatch(rf, out, gnd);
         // where the total would fall through zero.
         vgs = V(g, s);
         drive = monotone(vgs, g1, g2, g3) - gmb * V(s, gnd);
-        total = id1 + drive;
-        soft = smooth * id1;
-        if (total > 40 * soft)
-            id_m1 = drive;
-        else
-            id_m1 = soft * ln(1 + exp(total / soft)) - id1;
-        I(x, s) <+ id_m1;
+        I(x, s) <+ cutoff(id1, drive, smooth);
         I(noise_m1) <+ white_noise(n_m1, "m1");
 
         // CASCODE
@@ -162,11 +172,7 @@ module ilmatch(rf, out, gnd);
         // MSF cuts off once the load asks for more than the sink current.
         u = V(d, out);
         push = monotone(u, f1, f2, f3) - go * V(out, gnd);
-        sf_total = isk + push;
-        soft = smooth * isk;
-        if (sf_total < 40 * soft)
-            push = soft * ln(1 + exp(sf_total / soft)) - isk;
-        I(gnd, out) <+ push;
+        I(gnd, out) <+ cutoff(isk, push, smooth);
         I(d, out) <+ cgf * ddt(V(d, out));
         I(out, gnd) <+ co * ddt(V(out, gnd));
         I(noise_msf) <+ white_noise(n_msf, "msf");
