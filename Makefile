@@ -47,7 +47,7 @@ function: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all build/cells/ilmatch_core.spice layout
+signoff: all layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff
