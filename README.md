@@ -45,9 +45,11 @@ runs of the same netlist, and compared with the transistors' gain and noise figu
 
 ## Results
 
-All figures are from the extracted core (capacitance only, with M1's gate resistance on the
-board), from the run `signoff run signoff/ilmatch.toml`. Worst means the worst of the five
-corners. Mismatch is 20 fixed-seed samples at tt on the ac bench.
+All figures are from the run `signoff run signoff/ilmatch.toml`. They are from the extracted
+core (capacitance only, with M1's gate resistance on the board), except the rows marked model,
+which come from the Verilog-A model fitted to block runs of the extracted core at each corner.
+Worst means the worst of the five corners. Mismatch is 20 fixed-seed samples at tt on the ac
+bench.
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
@@ -62,7 +64,7 @@ corners. Mismatch is 20 fixed-seed samples at tt on the ac bench.
 | stability, least mu from 0.1 to 20 GHz | at least 1 | 1.30 | 1.24 (ss_cold) | met |
 | power at typical | at most 10 mW | 6.46 mW | | met |
 | IIP3, two tones (model) | at least -10 dBm | -6.01 dBm | -9.39 dBm (ss_cold) | met |
-| model gain against transistors | at most 1 dB | 0.04 dB | 0.09 dB (ff_cold) | met |
+| model gain against transistors (model and extracted) | at most 1 dB | 0.04 dB | 0.09 dB (ff_cold) | met |
 
 Rows of our own in the same run:
 
@@ -72,7 +74,7 @@ Rows of our own in the same run:
 | bias loop, return ratio at DC | at most 0.8 | 0.556 | 0.543 to 0.574 |
 | bias loop, peak return ratio | at most 0.9 | 0.556 | 0.543 to 0.574 |
 | bias loop, phase margin | at least 45 degrees | 180 (never reaches 1) | 180 |
-| model NF against transistors | at most 0.5 dB | 0.21 dB | 0.12 (ff_cold) to 0.28 dB (ss_hot) |
+| model NF against transistors (model and extracted) | at most 0.5 dB | 0.21 dB | 0.12 (ff_cold) to 0.28 dB (ss_hot) |
 
 `signoff run signoff/ilmatch_core.toml` holds the drawn core to zero DRC errors in KLayout and
 Magic, an LVS match and the gain of the extracted core at every corner (gain_drawn, the same
