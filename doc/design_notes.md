@@ -288,6 +288,16 @@ come from block runs in plain ngspice, without the sign-off mode of the first no
 - **Model stopped at ff_hot.** At -2 dBm in the compression sweep ngspice stopped with a time
   step too small, because M1's cubic turned back below its minimum and gave a second solution.
   The cubics are now held flat past their turning points.
+- **Two-tone record one step short.** The first transistor two-tone run wrote from 25 to
+  125 ns, and the reduction refused it as shorter than two periods of the spacing, because the
+  last time point fell a rounding error short. The run now stops 1 ns after the window.
+- **Model noise runs not written.** The block deck first chose its noise plots by name
+  (noise1, noise3, noise5), but a one-point noise run with a summary makes one plot each, so the
+  names were wrong and nothing was written. Each noise run is now written from the current plot
+  right after it.
+- **Sink fault split vbsk.** Drawn with 10 fingers, MSK's vbsk landing moved left of MKR's, and
+  the metal4 track that ran from MKR to MSK missed MKR, so LVS found two vbsk nets. The fault's
+  patch stretches the track over all three landings.
 - **Device parameters with spaces.** The noise split read every device of the schematic netlist
   as "other", because xschem's quoted expressions (ad='int((nf+1)/2) * W/nf * 0.29') split into
   extra nets. Quoted and braced expressions are replaced before the line is split.
