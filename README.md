@@ -32,7 +32,7 @@ the follower's current. The step is a ratio of device widths, so it holds over t
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `lna_input` | M1 (48 x 5 um, L 0.15 um), cascode M2 of the same fingers, dump cascode MD (44 x 5 um) from the cascode node to vdd, Cex from gate to source | g src drn vcas gmd vdd vss |
+| `lna_input` | M1 (48 x 5 um, L 0.15 um), cascode M2 of the same fingers, dump cascode MD (46 x 5 um) from the cascode node to vdd, Cex from gate to source | g src drn vcas gmd vdd vss |
 | `lna_gbias` | Cdc in series with the gate, RB (10 resistor units) from vbn, Cbn on vbn, Ccas on vcas, the vcasd filter (5 resistor units from vcas, Ccd on vcasd) | rfin g vbn vcas vcasd vss |
 | `lna_bias` | constant-gm core MB1 and 4 x MB2 (W 35 L 2) with RS, PMOS mirror, replica MR (1/16 of M1) under its cascode finger MRC, vcas leg (one M2 finger over 10 resistor units), sink reference MKR, start-up branch | vbn vcas vbsk vdd vss |
 | `lna_tank` | Ct MIM, RQ of 7 res_high_po units in parallel | drn vdd vss |
