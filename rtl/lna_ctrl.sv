@@ -38,7 +38,7 @@ module lna_ctrl (
   logic [6:0] hold;
   logic hold_done;
 
-  assign hold_done = hold == 7'(HOLD_CYCLES);
+  assign hold_done = hold == 7'(HOLD_CYCLES - 1);
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) hold <= '0;
@@ -49,7 +49,7 @@ module lna_ctrl (
   logic [3:0] since;      // cycles since hl changed, saturating
   logic enter, leave;
 
-  assign enter = !hl && hold_done && request && since >= 4'(DWELL_CYCLES);
+  assign enter = !hl && hold_done && request && since >= 4'(DWELL_CYCLES - 1);
   assign leave = hl && !request && low_count == 4'(EXIT_CYCLES - 1);
 
   always_ff @(posedge clk or negedge reset_n)
