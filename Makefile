@@ -134,3 +134,19 @@ plots:
 
 clean:
 	rm -rf build
+
+# LNA_CTRL FLOW
+# The stock OpenROAD flow on lna_ctrl in build/flow, and the datasheet's picture of its GDS
+FLOW_RESULTS := build/flow/results/sky130hd/lna_ctrl/base
+
+.PHONY: flow flow-plot
+
+flow: $(FLOW_RESULTS)/6_final.gds
+
+$(FLOW_RESULTS)/6_final.gds: rtl/lna_ctrl.sv flow/config.mk flow/lna_ctrl.sdc flow/post_cts.tcl flow/run.sh
+	flow/run.sh build/flow
+
+flow-plot: doc/lna_ctrl.png
+
+doc/lna_ctrl.png: $(FLOW_RESULTS)/6_final.gds doc/plot_layout.py
+	$(LAYOUT_PYTHON) doc/plot_layout.py $< $@
