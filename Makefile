@@ -9,7 +9,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all function layout layout-plot test pytest signoff plots records crossings fixed-current operating linearity clean
 
-all: $(NETLISTS) build/cells/ilmatch_core.spice build/model/ilmatch.osdi
+all: $(NETLISTS) build/cells/ilmatch_core.spice build/model/ilmatch.osdi build/rtl/lna_ctrl.vvp
 
 # xschem exits 0 even when it writes nothing, so the netlist is checked for its subcircuit.
 build/cells/%.spice: cells/%.sch
@@ -25,6 +25,10 @@ build/cells/ilmatch_core.spice: $(NETLISTS) spice/ilmatch_core.spice
 build/model/ilmatch.osdi: model/ilmatch.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
+
+build/rtl/lna_ctrl.vvp: rtl/lna_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
 
 layout: build/layout/ilmatch_core.gds
 
