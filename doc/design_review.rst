@@ -191,5 +191,8 @@ R18 to R21 from a third review of the two modes and their control block.
      - serious
      - HL is entered at once and left only after the request has been low for 16 consecutive
        cycles, and HG is then held for at least 8 cycles.
-     - Not covered yet: the control block and its bench, with requests toggling every cycle
-       and every 17 cycles, are not built. The row stays open in the pending list.
+     - The logic bench (`benches/logic.py`), whose self-checking testbench drives requests
+       toggling every cycle and every 17 cycles and one-cycle pulses, and checks every cycle
+       against a reference of the rules (row logic_bench). The planted fault
+       `tests/faults/dwell_one_sided.patch` leaves HL on the first low request once HL has
+       lasted 16 cycles, and logic_bench catches it (19713 failed checks).

@@ -16,6 +16,12 @@ for strong blockers: a dump cascode MD takes about half of M1's signal current t
 gain steps down by 6 dB after M1 while the match and gm1 stay put, and a second sink boosts
 the follower's current. The step is a ratio of device widths, so it holds over the corners.
 
+An integrator places `ilmatch_core` with its three coils and the control block `lna_ctrl`
+(`rtl/lna_ctrl.sv`) on the radio's 16 MHz clock and digital rail. The radio raises `hl_req`
+for HL and lowers it for HG at any time, and `lna_ctrl` drives `hl` through its output
+buffer. It holds HG through the bias start-up after reset, keeps HL until the request has been
+low for 1 us, and raises `ready` once the gain has settled.
+
 ## Block diagram
 
 ```
@@ -25,7 +31,7 @@ the follower's current. The step is a ratio of device widths, so it holds over t
                                 |   RB from vbn          +----------------------- src --|-- Ls 0.7 nH -- vss
                                 |   vcasd filter from vcas                       Ct, RQ             |
                                 |   lna_bias: beta multiplier, start-up, MR, vcas leg, MKR          |
-                                |   lna_mode: hl_n, vbst, gmd = vcasd in HL, vss in HG  <---- hl ---|-- hl
+                                |   lna_mode: hl_n, vbst, gmd = vcasd in HL, vss in HG  <---- hl ---|-- hl <-- lna_ctrl <-- clk, rst_n, hl_req (radio)
                                 |   lna_follower: MSF gate on drn, MSK, boost MSK2/MNW ------ out --|--> mixer, 150 fF
                                 +-------------------------------------------------------------------+
 ```
@@ -50,7 +56,17 @@ the follower's current. The step is a ratio of device widths, so it holds over t
 | src | analog | M1's source, Ls to vss |
 | drn | analog | the cascode's drain, Ld to vdd |
 | out | output | the mixer's input, 150 fF |
-| hl | input | mode, 1 for HL, CMOS levels of vdd; driven by a logic gate |
+| hl | input | mode, 1 for HL, driven by `lna_ctrl`'s output buffer at the digital rail (1.71 to 1.89 V) |
+
+`lna_ctrl`, the control block between the radio and `hl`:
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | the radio's 16 MHz clock |
+| rst_n | in | reset, asserted low asynchronously, released through two flops |
+| hl_req | in | HL request from the radio, asynchronous |
+| hl | out | to the core's hl pin |
+| ready | out | 1 once the gain has settled after reset or a change of hl |
 
 The datasheet, with the electrical table over the corners and the main curves, is
 [doc/datasheet.md](doc/datasheet.md).
@@ -88,9 +104,14 @@ of the extracted core at each corner. Worst means the worst of the five corners.
 
 ## Modes
 
-The benches drive hl from a source with the output resistance of a small logic gate and
-100 ps edges. The control block that will drive it from the radio's clock (`lna_ctrl`) is not
-built yet and stands in `signoff/pending`.
+The amplifier's benches drive hl from a source with the output resistance of a small logic
+gate and 100 ps edges. `lna_ctrl` is judged on its own: its self-checking testbench around a
+model of the amplifier's gain and its reset test in Icarus (`logic` bench: 71,797 checks, no
+failure, no unknown output), and the stock OpenROAD flow on sky130hd (`flow` bench: setup
+slack 42.41 ns slow and 43.26 ns fast, hold slack 0.605 and 0.112 ns, no routing violation,
+81 cells). These figures are from `signoff sim signoff/ilmatch.toml logic` and `flow`. The
+mode bench does not yet co-simulate `lna_ctrl` with the transistors, and that stands in
+`signoff/pending`. The datasheet gives the block's timing.
 
 Rows of our own judge HL, and one holds HG's IIP3 with margin, in the same run:
 
@@ -221,5 +242,8 @@ and the layout, and calls `make test`.
   signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45, xschem, Magic, KLayout, OpenVAF (for the Verilog-A model) and the sky130A PDK
   under `$PDK_ROOT`.
+- Icarus Verilog (`iverilog -g2012`) for the logic bench, Yosys with `read_slang`, OpenROAD
+  and OpenSTA, and the OpenROAD flow scripts under `$FLOW_HOME` (`make flow` runs the flow
+  into `build/flow`, and `make flow-plot` draws `doc/lna_ctrl.png`).
 - Python 3 with NumPy, pytest for the tests, and the klayout module of `$PYTHON_EXE` for the
   layout picture.

@@ -60,7 +60,57 @@ low passives, 1.71 V, 85 C).
 
 The benches drive hl to 0 V or to vdd through 2 kohm with 100 ps edges, as a small logic gate
 would. Levels between these are not characterised. The gain settles within 0.1 dB of its new
-value 0.5 us after hl changes. The control block that drives hl is not built yet.
+value 0.5 us after hl changes.
+
+## Control block
+
+`lna_ctrl` (`rtl/lna_ctrl.sv`) drives hl from the radio. It runs on the radio's 16 MHz clock
+and the digital rail vdig (1.71 to 1.89 V, independent of vdd), and its output cell
+(`sky130_fd_sc_hd__buf_2`) drives the core's hl pin. The radio asks for HL by raising
+`hl_req` at any time, and reads `ready` before it trusts the gain.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 16 MHz |
+| rst_n | in | reset, asserted low asynchronously, released through two flops |
+| hl_req | in | HL request, asynchronous, synchronised by two flops |
+| hl | out | to the core's hl pin, 1 in HL |
+| ready | out | 1 once the gain has settled after reset or after the last change of hl |
+
+After reset hl and ready are 0, and hl stays 0 through the bias start-up. HL is entered on
+the synchronised request. It is left only after the request has been low for 16 consecutive
+cycles, and HG is then held for at least 8 cycles, so a request that toggles faster than every
+16 cycles keeps HL steady. A request shorter than a clock cycle may be lost. ready falls when
+hl changes and rises 12 cycles later, above the 0.5 us settling of the gain.
+
+| Timing (inputs changed at mid-cycle) | Cycles | Time |
+|---|---|---|
+| rst_n released to the first possible rise of hl (hold) | 65.5 | 4.09 us |
+| rst_n released to ready, request low | 65.5 | 4.09 us |
+| hl_req rising to hl rising (entry) | 2 to 3 | 0.16 us |
+| hl_req falling to hl falling (exit) | 17 to 18 | 1.09 us |
+| least time in HG after an exit (dwell) | 8 | 0.50 us |
+| a change of hl to ready rising | 12 | 0.75 us |
+
+The timing is from the logic bench (`signoff sim signoff/ilmatch.toml logic --corner tt`,
+Icarus, RTL), which also checks 71,797 cycles against a reference of these rules with no
+failure, and whose reset test finds no unknown output.
+
+The block was taken through the stock OpenROAD flow on sky130hd and timed in OpenSTA on the
+routed netlist with its parasitics and a 5 % derate (`signoff sim signoff/ilmatch.toml flow
+--corner tt`):
+
+| Figure | Slow (ss_n40C_1v60) | Fast (ff_n40C_1v95) |
+|---|---|---|
+| Setup slack at 16 MHz | 42.41 ns | 43.26 ns |
+| Hold slack | 0.605 ns | 0.112 ns |
+
+It holds 81 cells in 1031 um² on a 50 x 50 um die, with no violation after detailed routing.
+
+![Routed lna_ctrl](lna_ctrl.png)
+
+The mode bench does not yet co-simulate lna_ctrl with the transistors: it still drives hl
+from a source, and that run is open in `signoff/pending`.
 
 ## Electrical characteristics
 

@@ -698,3 +698,86 @@ The step fell on extraction, from 5.97 to 5.81 dB at tt with 44 fingers of MD, a
 5.57 dB at ss_cold. MD was then trimmed to 46 fingers, which gives 5.97 dB at tt and 5.70 to
 6.16 dB over the corners on the extracted core (`signoff sim signoff/ilmatch.toml ac` at each
 corner).
+
+## Control block
+
+`lna_ctrl` (`rtl/lna_ctrl.sv`) is 21 flops on the radio's 16 MHz clock. `rst_n` clears every
+flop at once and is released through two flops, `hl_req` passes two flops, and three counters
+hold the start-up, the exit and the settling. HL is entered on the synchronised request and
+left on the 16th consecutive low sample, and HG is then held for 8 cycles before a new entry.
+
+### Logic bench
+
+The self-checking testbench (`benches/logic/lna_ctrl_tb.sv`) holds a gain model of the
+amplifier at tt (18.43 dB in HG and 12.46 dB in HL, the extracted ac figures) that moves to the
+new mode's gain with a time constant of 201 ns, so it is within 0.5 dB 0.5 us after a change.
+Its reference of the rules is written from edge time stamps, not from counters. It checks
+`hl` and `ready` every cycle, and the gain whenever `ready` is high. Inputs change in the
+clock's low phase, at least 6 ns from a rising edge, so the two-flop latency is exact. The
+directed cases (request high through reset and the hold, toggling every cycle and every 17
+cycles, one-cycle and sub-cycle pulses, reset in HL with the request high) are followed by
+24,000 random cycles with a fixed seed. The reset test (`benches/logic/lna_ctrl_reset_tb.sv`)
+samples both outputs every 62.5 ns from 1 ns, with the clock stopped and running, through a
+reset in the middle of HL.
+
+`signoff sim signoff/ilmatch.toml logic --corner tt` gives 71,797 checks, no failure and no
+unknown output. The one-sided dwell of R21 (`tests/faults/dwell_one_sided.patch`) gives
+19,713 failed checks in `signoff run signoff/ilmatch.toml --only faults`.
+
+Measured latencies, with inputs changed at mid-cycle (62.5 ns a cycle):
+
+| Latency | Cycles | Time |
+|---|---|---|
+| `rst_n` released to the first possible rise of `hl` | 65.5 (65 to 66 by phase) | 4.09 us |
+| `rst_n` released to `ready`, request low | 65.5 | 4.09 us |
+| `hl_req` rising to `hl` rising | 2.5 (2 to 3) | 0.16 us |
+| `hl_req` falling to `hl` falling | 17.5 (17 to 18) | 1.09 us |
+| least time in HG after an exit | 8 | 0.50 us |
+| a change of `hl` to `ready` rising | 12 | 0.75 us |
+
+### Flow
+
+`flow/run.sh` runs the stock OpenROAD flow on sky130hd with the slow (`ss_n40C_1v60`) and
+fast (`ff_n40C_1v95`) Liberty, a hold margin of 0.1 ns, a fixed seed and four cores. The SDC
+puts a 62.5 ns clock on `clk`, bounds `rst_n` and `hl_req` by one period into their first
+flops with no hold check, and loads `hl` with 10 fF (lna_mode's input inverter, 3.8 fF of gate
+charge at tt, and a short wire). The flow puts `sky130_fd_sc_hd__buf_2` on every port. The
+`flow` bench (`benches/flow_figures.py`) times the routed netlist with its parasitics in
+OpenSTA, one Liberty corner at a time, with a 5 % derate.
+
+`signoff sim signoff/ilmatch.toml flow --corner tt` (about 52 s):
+
+| Figure | Slow | Fast |
+|---|---|---|
+| setup slack | 42.41 ns | 43.26 ns |
+| hold slack | 0.605 ns | 0.112 ns |
+
+Detailed routing leaves no violation. The block holds 81 cells (21 `dfrtp_1`, without taps
+and fill) in 1031 um² on a 50 x 50 um die. No KLayout DRC or LVS was run on the flow's GDS,
+and its one `conb_1` has no placement padding.
+
+### Failures met in the control block
+
+- **Hold and dwell one cycle long.** The first RTL compared the start-up and dwell counters
+  with the full count and then registered the decision, so the hold lasted 65 cycles and HG
+  at least 9. The logic bench read 335 failures. Both now compare with the count less one, as
+  the exit and settling counters did.
+- **Reset at time 0 in simulation.** An edge-triggered asynchronous reset acts only on an
+  edge, so a reset held low from time 0 with no clock depends on the testbench making that
+  edge. Both testbenches drive `rst_n` low with a nonblocking assignment at time 0, so the
+  flops are already waiting when the X-to-0 edge comes.
+- **Flow bench stopped without the model.** signoff checks the configuration's compiled
+  model before any bench, command benches too, so `make all` must run first, as CI does.
+- **The slow corner is the cold one.** At 1.60 V the cells are slower at -40 C than at 100 C
+  (`dfrtp_1` 0.863 against 0.827 ns at one table point), so the slow corner is
+  `ss_n40C_1v60`.
+- **Hold on the reset path.** After the clock tree, 19 removal endpoints were under the
+  0.1 ns margin at the fast corner. The flow put one `dlygate4sd3_1` after `reset_sync[1]`.
+
+### Not built yet
+
+The mode bench still drives `hl` from a source through 2 kohm. Its co-simulation of
+`lna_ctrl` with the transistors (d_cosim with Icarus, `hl` through the PDK's `buf_2` on vdig,
+and `ready_ok`) stands in `signoff/pending`. So do the cross-domain cases, with vdig at
+1.89 V against vdd at 1.71 V and the reverse, and the cause of the mode bench's six minutes at
+one crossing, which has not been found.
