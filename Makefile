@@ -134,3 +134,13 @@ plots:
 
 clean:
 	rm -rf build
+
+# CO-SIMULATION
+# The mode bench runs lna_ctrl in Icarus through d_cosim, from this image.
+COSIM_IMAGE := build/cosim/lna_ctrl_cosim.vvp
+
+all: $(COSIM_IMAGE)
+
+$(COSIM_IMAGE): benches/lna_ctrl_cosim.sv rtl/lna_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s lna_ctrl_cosim -o $@ $^

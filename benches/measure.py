@@ -16,7 +16,7 @@ DESIGN_CURRENT = {"hg": {"i_m1": 2.2e-3, "i_core": 1.6e-3},
                   "hl": {"i_m1": 2.2e-3, "i_core": 3.2e-3}}
 GUARD_RANGE = (0.5, 2.0)
 GMD_HG_MAX = 0.1  # V, MD's gate in HG
-HL_LEVEL = {"hg": (-0.1, 0.1), "hl": (0.9, 1.1)}  # hl as a fraction of vdd
+HL_LEVEL = {"hg": (-0.1, 0.1), "hl": (0.9, 1.1)}  # hl as a fraction of the rail that drives it
 
 SU_OFF = 0.2  # start-up gate at most this far up once the bias runs
 
@@ -33,6 +33,15 @@ POINT_COLUMNS = ["i_m1", "i_core", "v_hl", "v_vdd", "v_gmd"]
 MODE_PERIODS = 10
 MODE_LEAD = 10e-9
 MODE_SETTLE = 0.5e-6
+MODE_COLUMNS = ["time", "vout", "vemf", "v_ready", "v_rst", "v_request", "v_vdig", "i_vdig"]
+
+# ready, as a fraction of vdig, is low below READY_LOW and high above READY_HIGH. It leaves the
+# logic on the same clock edge as hl, so after a change of hl it is judged from READY_GRACE on,
+# which covers its bridge's 1 ns edge and is far less than one 62.5 ns clock cycle.
+READY_LOW = 0.1
+READY_HIGH = 0.9
+READY_GRACE = 5e-9
+SETTLE_MAX_DB = 0.5  # gain 0.5 us after a change against its settled value
 
 
 class TableError(Exception):
@@ -81,18 +90,20 @@ def guard_failures(point, mode="hg"):
 
     The currents must lie within 0.5 to 2 times the mode's design values. Where the table
     holds them, hl must sit at the mode's level and, in HG, MD's gate gmd below GMD_HG_MAX.
-    Transient tables are averaged, except gmd, whose highest value counts.
+    Transient tables are averaged, except gmd, whose highest value counts. hl is taken against
+    the digital rail vdig where the table holds it (the logic drives it), else against vdd.
     """
     failures = []
     for name, design in DESIGN_CURRENT[mode].items():
         ratio = float(np.mean(point[name])) / design
         if not GUARD_RANGE[0] <= ratio <= GUARD_RANGE[1]:
             failures.append(f"{mode.upper()}: {name} at {ratio:.2f} x design")
-    if "v_hl" in point and "v_vdd" in point:
-        level = float(np.mean(point["v_hl"]) / np.mean(point["v_vdd"]))
+    rail = "v_vdig" if "v_vdig" in point else "v_vdd"
+    if "v_hl" in point and rail in point:
+        level = float(np.mean(point["v_hl"]) / np.mean(point[rail]))
         low, high = HL_LEVEL[mode]
         if not low <= level <= high:
-            failures.append(f"{mode.upper()}: hl at {level:.2f} x vdd")
+            failures.append(f"{mode.upper()}: hl at {level:.2f} x {rail[2:]}")
     if mode == "hg" and "v_gmd" in point:
         gmd = float(np.max(point["v_gmd"]))
         if gmd > GMD_HG_MAX:
@@ -187,18 +198,57 @@ def window_amplitude(time, signal, stop, periods):
     return tone_amplitude(grid, values, F0, periods)
 
 
-def mode_edges(time, level):
-    """Times at which hl (as a fraction of vdd) rises and then falls through one half."""
+def crossings(time, level):
+    """Times at which a level (as a fraction of its rail) rises and falls through one half."""
     above = level > 0.5
-    places = np.flatnonzero(above[1:] != above[:-1])
-    if len(places) != 2 or above[places[0]] or not above[places[1]]:
-        raise ValueError("hl does not rise once and then fall once")
-    edges = []
-    for index in places:
+    rises, falls = [], []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
         before, after = level[index], level[index + 1]
         share = (0.5 - before) / (after - before)
-        edges.append(float(time[index] + share * (time[index + 1] - time[index])))
-    return edges
+        moment = float(time[index] + share * (time[index + 1] - time[index]))
+        (falls if above[index] else rises).append(moment)
+    return rises, falls
+
+
+def mode_edges(time, level):
+    """Times at which hl (as a fraction of its rail) rises and then falls through one half."""
+    rises, falls = crossings(time, level)
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise ValueError("hl does not rise once and then fall once")
+    return rises[0], falls[0]
+
+
+def mean_over_time(time, values):
+    """Mean of a waveform over its record, weighted by the simulator's uneven steps."""
+    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
+
+
+def ready_failures(time, ready, rise, fall, stops, length):
+    """Reasons why ready (as a fraction of vdig) was high without the gain settled.
+
+    ready must be low from the start of the record to hl's rise (the start-up hold), and from
+    each change of hl to the end of the window 0.5 us later. It must be high throughout the
+    settled windows before hl falls and at the end of the record.
+    """
+    def span(start, stop):
+        return ready[(time >= start) & (time <= stop)]
+
+    low = {"before HL is entered": (time[0], rise),
+           "after HL is entered": (rise + READY_GRACE, stops["hl_early"]),
+           "after HL is left": (fall + READY_GRACE, stops["hg_early"])}
+    high = {"in settled HL": (stops["hl"] - length, stops["hl"]),
+            "in settled HG at the end": (stops["hg_end"] - length, stops["hg_end"])}
+
+    failures = []
+    for name, (start, stop) in low.items():
+        values = span(start, stop)
+        if values.size == 0 or np.max(values) >= READY_LOW:
+            failures.append(f"ready not low {name}")
+    for name, (start, stop) in high.items():
+        values = span(start, stop)
+        if values.size == 0 or np.min(values) <= READY_HIGH:
+            failures.append(f"ready not high {name}")
+    return failures
 
 
 # BENCHES
@@ -306,10 +356,13 @@ def bench_power(folder):
 
 
 def bench_mode(folder):
-    table = read_table(os.path.join(folder, "mode.txt"),
-                       ["time", "vout", "vemf"] + POINT_COLUMNS)
+    table = read_table(os.path.join(folder, "mode.txt"), MODE_COLUMNS + POINT_COLUMNS)
     time = table["time"]
-    rise, fall = mode_edges(time, table["v_hl"] / table["v_vdd"])
+    if not np.all(table["v_vdig"] > 0):
+        raise ValueError("mode.txt: vdig is not up throughout the record")
+    rail = {name: table[name] / table["v_vdig"]
+            for name in ("v_hl", "v_ready", "v_rst", "v_request")}
+    rise, fall = mode_edges(time, rail["v_hl"])
     length = MODE_PERIODS / F0
     stops = {"hg": rise - MODE_LEAD, "hl_early": rise + MODE_SETTLE + length,
              "hl": fall - MODE_LEAD, "hg_early": fall + MODE_SETTLE + length,
@@ -330,7 +383,7 @@ def bench_mode(folder):
         inside = np.zeros_like(time, dtype=bool)
         for window in windows:
             inside |= (time >= stops[window] - length) & (time <= stops[window])
-        return {name: table[name][inside] for name in POINT_COLUMNS}
+        return {name: table[name][inside] for name in POINT_COLUMNS + ["v_vdig"]}
 
     hg_point, hl_point = during(["hg", "hg_end"]), during(["hl"])
     hg_failures = guard_failures(hg_point)
@@ -344,7 +397,24 @@ def bench_mode(folder):
         figures.update(failed("gain_hl_db", "settle_db"))
     figures.update({"i_core_hg_ma": 1e3 * float(np.mean(hg_point["i_core"])),
                     "i_core_hl_ma": 1e3 * float(np.mean(hl_point["i_core"])),
-                    "gmd_hg_v": float(np.max(hg_point["v_gmd"]))})
+                    "gmd_hg_v": float(np.max(hg_point["v_gmd"])),
+                    "i_vdig_na": 1e9 * mean_over_time(time, table["i_vdig"])})
+
+    # Start-up hold and exit, from reset's release and the request's last fall
+    released = crossings(time, rail["v_rst"])[0]
+    dropped = [moment for moment in crossings(time, rail["v_request"])[1] if moment < fall]
+    if not released or released[0] > rise or not dropped:
+        raise ValueError("mode.txt: reset is not released before hl rises, "
+                         "or the request never falls before hl does")
+    figures["hold_us"] = 1e6 * (rise - released[0])
+    figures["exit_us"] = 1e6 * (fall - dropped[-1])
+
+    ready = ready_failures(time, rail["v_ready"], rise, fall, stops, length)
+    if figures["settle_db"] > SETTLE_MAX_DB:
+        ready.append(f"gain 0.5 us after a change not within {SETTLE_MAX_DB} dB of settled")
+    for reason in ready:
+        print(f"measure.py: ready_ok is 0: {reason}", file=sys.stderr)
+    figures["ready_ok"] = 0.0 if ready else 1.0
     return figures, hg_failures + hl_failures
 
 

@@ -242,51 +242,127 @@ def test_ac_bench_fails_without_its_hl_operating_point(tmp_path):
 
 # MODE BENCH
 
-MODE_BURSTS = [2.995e-6, 3.510e-6, 5.995e-6, 6.510e-6, 9.0e-6]  # as benches/mode.sp
+MODE_RISE, MODE_FALL, MODE_END = 5.16e-6, 6.85e-6, 8.5e-6  # near benches/mode.sp
+RESET_RELEASE, REQUEST_FALL = 1.0e-6, 5.75e-6
+SETTLED_GAINS = (18.5, 12.6, 12.5, 18.3, 18.5)  # dB, in burst order
 
 
-def mode_record(path, gains=(18.5, 12.9, 12.5, 17.7, 18.5), hl_core=3.2e-3, hg_gmd=1e-3,
-                bursts=MODE_BURSTS, fall=6.0e-6):
-    """Write a mode table whose five windows have the given gains (dB), in burst order."""
+def mode_bursts(rise, fall, end=MODE_END):
+    return [rise - 5e-9, rise + 0.51e-6, fall - 5e-9, fall + 0.51e-6, end]
+
+
+def default_ready(rise, fall, end):
+    return [(rise + 0.75e-6, fall), (fall + 0.75e-6, end + 1e-6)]
+
+
+def step(time, start, rail):
+    """A 1 ns edge from start, at the rail."""
+    return rail * np.clip((time - start) / 1e-9, 0, 1)
+
+
+def mode_record(path, gains=SETTLED_GAINS, hl_core=3.2e-3, hg_gmd=1e-3, rise=MODE_RISE,
+                fall=MODE_FALL, bursts=None, ready=None, ready_level=1.0, vdd=1.8, vdig=1.8,
+                hl_level=1.0, drop=None):
+    """Write a mode table whose five windows have the given gains (dB), in burst order.
+
+    ready is a list of the spans (start, stop) in which it is high, at ready_level of vdig.
+    """
+    bursts = bursts or mode_bursts(rise, fall)
+    ready = default_ready(rise, fall, MODE_END) if ready is None else ready
     burst = 75 / measure.F0
-    time = [np.arange(2.9e-6, 9.0e-6, 1e-9)]
-    time += [np.linspace(end - burst, end, 6000) for end in bursts]
+    time = [np.arange(0, MODE_END, 1e-9), [rise, rise + 1e-9, fall, fall + 1e-9, MODE_END]]
+    time += [np.linspace(stop - burst, stop, 6000) for stop in bursts]
+    time += [[start, start + 1e-9, stop, stop + 1e-9] for start, stop in ready]
     time = np.unique(np.concatenate(time))
+    time = time[time <= MODE_END]
     omega = 2 * math.pi * measure.F0
 
-    level = np.clip((time - 3.0e-6) / 100e-12, 0, 1) - np.clip((time - fall) / 100e-12, 0, 1)
+    level = step(time, rise, 1.0) - step(time, fall, 1.0)
     emf = np.zeros_like(time)
     out = np.zeros_like(time)
-    for end, gain in zip(bursts, gains):
-        inside = (time >= end - burst) & (time <= end)
+    for stop, gain in zip(bursts, gains):
+        inside = (time >= stop - burst) & (time <= stop)
         emf[inside] = 0.02 * np.sin(omega * time[inside])
         out[inside] = 0.01 * 10 ** (gain / 20) * np.sin(omega * time[inside] + 0.7)
     out += 0.96
+    ready_wave = np.zeros_like(time)
+    for start, stop in ready:
+        ready_wave += step(time, start, 1.0) - step(time, stop, 1.0)
+
+    # vdig draws 2 nA between the bursts and none in them.
+    in_burst = np.zeros_like(time, dtype=bool)
+    for stop in bursts:
+        in_burst |= (time >= stop - burst) & (time <= stop)
 
     high = level > 0.5
-    columns = {"time": time, "vout": out, "vemf": emf, "v_hl": 1.8 * level,
-               "v_vdd": np.full_like(time, 1.8), "v_gmd": np.where(high, 1.5, hg_gmd),
-               "i_m1": np.full_like(time, 2.2e-3), "i_core": np.where(high, hl_core, 1.6e-3)}
+    columns = {"time": time, "vout": out, "vemf": emf, "v_hl": hl_level * vdig * level,
+               "v_ready": ready_level * vdig * ready_wave,
+               "v_rst": step(time, RESET_RELEASE, vdig),
+               "v_request": step(time, 3e-6, vdig) - step(time, REQUEST_FALL, vdig),
+               "v_vdd": np.full_like(time, vdd), "v_vdig": np.full_like(time, vdig),
+               "v_gmd": np.where(high, 1.5, hg_gmd), "i_m1": np.full_like(time, 2.2e-3),
+               "i_core": np.where(high, hl_core, 1.6e-3),
+               "i_vdig": np.where(in_burst, 0.0, 2e-9)}
+    columns.pop(drop, None)
     np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns),
                comments=" ")
     return str(path.parent)
 
 
-def test_mode_settle_is_the_larger_difference_after_a_change(tmp_path):
-    folder = mode_record(tmp_path / "mode.txt", gains=(18.5, 12.8, 12.5, 17.7, 18.5))
+def test_mode_figures_of_a_known_record(tmp_path):
+    folder = mode_record(tmp_path / "mode.txt")
     figures, failures = measure.bench_mode(folder)
     assert failures == []
     assert figures["gain_db"] == pytest.approx(18.5, abs=0.01)
     assert figures["gain_hl_db"] == pytest.approx(12.5, abs=0.01)
-    assert figures["settle_db"] == pytest.approx(0.8, abs=0.01)
+    assert figures["settle_db"] == pytest.approx(0.2, abs=0.01)
+    assert figures["i_core_hg_ma"] == pytest.approx(1.6)
     assert figures["i_core_hl_ma"] == pytest.approx(3.2)
+    assert figures["hold_us"] == pytest.approx(4.16, abs=1e-6)
+    assert figures["exit_us"] == pytest.approx(1.10, abs=1e-6)
+    assert figures["ready_ok"] == 1.0
 
 
-def test_mode_settle_after_hl_rises(tmp_path):
-    folder = mode_record(tmp_path / "mode.txt", gains=(18.5, 12.05, 12.5, 18.7, 18.5))
+def test_vdig_current_is_weighted_by_time_not_by_samples(tmp_path):
+    folder = mode_record(tmp_path / "mode.txt")
+    figures, _ = measure.bench_mode(folder)
+    quiet = 1 - 5 * 75 / measure.F0 / MODE_END
+    assert figures["i_vdig_na"] == pytest.approx(2.0 * quiet, rel=1e-3)
+
+
+def test_mode_edges_come_from_the_record(tmp_path):
+    shift = 0.2e-6
+    folder = mode_record(tmp_path / "mode.txt", rise=MODE_RISE + shift, fall=MODE_FALL + shift)
     figures, failures = measure.bench_mode(folder)
     assert failures == []
+    assert figures["gain_hl_db"] == pytest.approx(12.5, abs=0.01)
+    assert figures["hold_us"] == pytest.approx(4.36, abs=1e-6)
+    assert figures["exit_us"] == pytest.approx(1.30, abs=1e-6)
+
+
+def test_mode_settle_is_the_larger_difference_after_a_change(tmp_path):
+    folder = mode_record(tmp_path / "mode.txt", gains=(18.5, 12.8, 12.5, 17.7, 18.5))
+    figures, _ = measure.bench_mode(folder)
+    assert figures["settle_db"] == pytest.approx(0.8, abs=0.01)
+    folder = mode_record(tmp_path / "mode.txt", gains=(18.5, 12.05, 12.5, 18.7, 18.5))
+    figures, _ = measure.bench_mode(folder)
     assert figures["settle_db"] == pytest.approx(0.45, abs=0.01)
+
+
+def test_hl_is_judged_against_vdig(tmp_path):
+    folder = mode_record(tmp_path / "mode.txt", vdd=1.71, vdig=1.89)
+    figures, failures = measure.bench_mode(folder)
+    assert failures == [] and figures["gain_hl_db"] == pytest.approx(12.5, abs=0.01)
+    folder = mode_record(tmp_path / "mode.txt", vdd=1.89, vdig=1.71)
+    figures, failures = measure.bench_mode(folder)
+    assert failures == [] and figures["ready_ok"] == 1.0
+
+
+def test_hl_below_its_rail_fails_the_hl_figures(tmp_path):
+    folder = mode_record(tmp_path / "mode.txt", vdd=1.71, vdig=1.89, hl_level=0.8)
+    figures, failures = measure.bench_mode(folder)
+    assert failures == ["HL: hl at 0.80 x vdig"]
+    assert figures["gain_hl_db"] < -90 and figures["ready_ok"] == 0.0
 
 
 def test_mode_dead_hl_fails_the_hl_figures(tmp_path):
@@ -295,6 +371,7 @@ def test_mode_dead_hl_fails_the_hl_figures(tmp_path):
     assert failures and all(failure.startswith("HL") for failure in failures)
     assert figures["gain_hl_db"] < -90 and figures["settle_db"] > 90
     assert figures["gain_db"] == pytest.approx(18.5, abs=0.01)
+    assert figures["ready_ok"] == 0.0
 
 
 def test_mode_gmd_high_in_hg_fails_the_hg_figures(tmp_path):
@@ -305,18 +382,78 @@ def test_mode_gmd_high_in_hg_fails_the_hg_figures(tmp_path):
     assert figures["gain_hl_db"] == pytest.approx(12.5, abs=0.01)
 
 
-@pytest.mark.parametrize("end", [3.502e-6, 3.540e-6])
-def test_mode_window_without_the_whole_tone_is_an_error(tmp_path, end):
-    bursts = [2.995e-6, end, 5.995e-6, 6.510e-6, 9.0e-6]
+# READY
+
+@pytest.mark.parametrize("offset", [-2e-9, 2e-9, 4e-9])
+def test_ready_may_fall_with_hl(tmp_path, offset):
+    ready = [(MODE_RISE + 0.75e-6, MODE_FALL + offset), (MODE_FALL + 0.75e-6, MODE_END + 1e-6)]
+    folder = mode_record(tmp_path / "mode.txt", ready=ready)
+    figures, _ = measure.bench_mode(folder)
+    assert figures["ready_ok"] == 1.0
+
+
+READY_FAULTS = {
+    "high_during_the_hold": [(0.5e-6, 1.5e-6)] + default_ready(MODE_RISE, MODE_FALL, MODE_END),
+    "high_at_the_entry": [(MODE_RISE - 0.1e-6, MODE_FALL),
+                          (MODE_FALL + 0.75e-6, MODE_END + 1e-6)],
+    "early_after_the_entry": [(MODE_RISE + 0.3e-6, MODE_FALL),
+                              (MODE_FALL + 0.75e-6, MODE_END + 1e-6)],
+    "late_to_fall_at_the_exit": [(MODE_RISE + 0.75e-6, MODE_FALL + 20e-9),
+                                 (MODE_FALL + 0.75e-6, MODE_END + 1e-6)],
+    "early_after_the_exit": [(MODE_RISE + 0.75e-6, MODE_FALL),
+                             (MODE_FALL + 0.3e-6, MODE_END + 1e-6)],
+    "never_high_in_hl": [(MODE_FALL + 0.75e-6, MODE_END + 1e-6)],
+    "low_at_the_end": [(MODE_RISE + 0.75e-6, MODE_FALL)],
+    "always_low": [],
+}
+
+
+@pytest.mark.parametrize("case", READY_FAULTS)
+def test_ready_out_of_turn_fails(tmp_path, capsys, case):
+    folder = mode_record(tmp_path / "mode.txt", ready=READY_FAULTS[case])
+    figures, failures = measure.bench_mode(folder)
+    assert failures == []
+    assert figures["ready_ok"] == 0.0
+    assert "ready_ok is 0" in capsys.readouterr().err
+
+
+def test_ready_at_half_rail_fails(tmp_path):
+    folder = mode_record(tmp_path / "mode.txt", ready_level=0.5)
+    figures, _ = measure.bench_mode(folder)
+    assert figures["ready_ok"] == 0.0
+
+
+def test_ready_with_the_gain_unsettled_fails(tmp_path):
+    folder = mode_record(tmp_path / "mode.txt", gains=(18.5, 13.1, 12.5, 18.3, 18.5))
+    figures, _ = measure.bench_mode(folder)
+    assert figures["settle_db"] == pytest.approx(0.6, abs=0.01)
+    assert figures["ready_ok"] == 0.0
+
+
+# MODE RECORD ERRORS
+
+@pytest.mark.parametrize("offset", [0.502e-6, 0.540e-6])
+def test_mode_window_without_the_whole_tone_is_an_error(tmp_path, offset):
+    bursts = mode_bursts(MODE_RISE, MODE_FALL)
+    bursts[1] = MODE_RISE + offset
     folder = mode_record(tmp_path / "mode.txt", bursts=bursts)
     with pytest.raises(ValueError):
         measure.bench_mode(folder)
 
 
 def test_mode_hl_that_never_falls_is_an_error(tmp_path):
-    folder = mode_record(tmp_path / "mode.txt", fall=10e-6)
+    folder = mode_record(tmp_path / "mode.txt", fall=10e-6, bursts=mode_bursts(MODE_RISE, MODE_FALL))
     with pytest.raises(ValueError):
         measure.bench_mode(folder)
+
+
+@pytest.mark.parametrize("column", ["v_ready", "v_vdig", "i_vdig", "v_rst"])
+def test_mode_missing_column_is_an_error(tmp_path, column):
+    folder = mode_record(tmp_path / "mode.txt", drop=column)
+    with pytest.raises(measure.TableError):
+        measure.bench_mode(folder)
+    result = run_command(folder, "mode")
+    assert result.returncode != 0 and result.stdout == ""
 
 
 def test_mode_garbled_or_missing_table_is_an_error(tmp_path):
@@ -327,6 +464,12 @@ def test_mode_garbled_or_missing_table_is_an_error(tmp_path):
         measure.bench_mode(folder)
     result = run_command(folder, "mode")
     assert result.returncode != 0 and result.stdout == ""
+
+
+def test_mode_command_prints_ready_ok(tmp_path):
+    result = run_command(mode_record(tmp_path / "mode.txt"), "mode")
+    assert result.returncode == 0
+    assert "ready_ok = 1" in result.stdout.split("\n")
 
 
 # START-UP
