@@ -9,7 +9,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all function layout layout-plot test pytest signoff plots records crossings fixed-current operating linearity clean
 
-all: $(NETLISTS) build/cells/ilmatch_core.spice build/model/ilmatch.osdi build/rtl/lna_ctrl.vvp
+all: $(NETLISTS) build/cells/ilmatch_core.spice build/model/ilmatch.osdi
 
 # xschem exits 0 even when it writes nothing, so the netlist is checked for its subcircuit.
 build/cells/%.spice: cells/%.sch
@@ -25,10 +25,6 @@ build/cells/ilmatch_core.spice: $(NETLISTS) spice/ilmatch_core.spice
 build/model/ilmatch.osdi: model/ilmatch.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
-
-build/rtl/lna_ctrl.vvp: rtl/lna_ctrl.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
 
 layout: build/layout/ilmatch_core.gds
 
@@ -154,3 +150,13 @@ flow-plot: doc/lna_ctrl.png
 
 doc/lna_ctrl.png: $(FLOW_RESULTS)/6_final.gds doc/plot_layout.py
 	$(LAYOUT_PYTHON) doc/plot_layout.py $< $@
+
+# CO-SIMULATION
+# The mode bench runs lna_ctrl in Icarus through d_cosim, from this image.
+COSIM_IMAGE := build/cosim/lna_ctrl_cosim.vvp
+
+all: $(COSIM_IMAGE)
+
+$(COSIM_IMAGE): benches/lna_ctrl_cosim.sv rtl/lna_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s lna_ctrl_cosim -o $@ $^
