@@ -10,7 +10,7 @@ tracks RQ/RS. The gate, source and load coils are lumped models with Q = 10 outs
 and a source follower drives the mixer's 150 fF input. The supply is 1.71 to 1.89 V, from -40
 to 85 C, on 1.8 V devices only. The amplifier is on whenever the supply is up.
 
-It has two modes, chosen by the pin `hl` at CMOS levels of the supply. High gain (HG, hl = 0)
+It has two modes, chosen by the pin `hl`, driven at the levels of the digital rail. High gain (HG, hl = 0)
 is the mode in which every row of the specification is judged. High linearity (HL, hl = 1) is
 for strong blockers: a dump cascode MD takes about half of M1's signal current to vdd, so the
 gain steps down by 6 dB after M1 while the match and gm1 stay put, and a second sink boosts
@@ -110,8 +110,11 @@ model of the amplifier's gain and its reset test in Icarus (`logic` bench: 71,79
 failure, no unknown output), and the stock OpenROAD flow on sky130hd (`flow` bench: setup
 slack 42.41 ns slow and 43.26 ns fast, hold slack 0.605 and 0.112 ns, no routing violation,
 81 cells). These figures are from `signoff sim signoff/ilmatch.toml logic` and `flow`. The
-mode bench does not yet co-simulate `lna_ctrl` with the transistors, and that stands in
-`signoff/pending`. The datasheet gives the block's timing.
+mode bench runs the whole circuit with `lna_ctrl` in Icarus (d_cosim), its hl through the
+PDK's buf_2 on the digital rail vdig, at every corner: HL gain 11.89 dB at worst (ss_cold),
+settling 0.079 dB at worst, and ready high only with the gain settled (mode_ready), from
+`signoff sim signoff/ilmatch.toml mode` on the extracted core. The datasheet gives the block's
+timing.
 
 Rows of our own judge HL, and one holds HG's IIP3 with margin, in the same run:
 

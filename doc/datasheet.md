@@ -40,7 +40,7 @@ give. It is placed on the board netlist in series at rfin.
 | src | analog | M1's source, Ls to vss |
 | drn | analog | the cascode's drain, Ld to vdd |
 | out | output | the mixer input, 150 fF |
-| hl | input | mode: 0 for HG, 1 for HL, CMOS levels of vdd, from a logic gate |
+| hl | input | mode: 0 for HG, 1 for HL, from lna_ctrl's buf_2 at vdig |
 
 ## Operating conditions
 
@@ -51,15 +51,16 @@ give. It is placed on the board netlist in series at rfin.
 | Source impedance | | 50 ohm | |
 | Load | | 150 fF | |
 | Lg, Ls, Ld (Q 10 at 2.44 GHz) | | 8.0, 0.7, 3.4 nH | |
-| hl, low (HG) | 0 | | 0.1·vdd |
-| hl, high (HL) | 0.9·vdd | | vdd |
+| hl, low (HG) | 0 | | 0.1·vdig |
+| hl, high (HL) | 0.9·vdig | | vdig (1.71 to 1.89 V) |
 
 The five corners are tt (1.80 V, 27 C), ss_cold and ss_hot (slow transistors, high resistors
 and MIM, 1.71 V, -40 and 85 C), ff_cold (fast, low passives, 1.89 V, -40 C) and ff_hot (fast,
 low passives, 1.71 V, 85 C).
 
-The benches drive hl to 0 V or to vdd through 2 kohm with 100 ps edges, as a small logic gate
-would. Levels between these are not characterised. The gain settles within 0.1 dB of its new
+The small-signal benches drive hl to 0 V or to vdd through 2 kohm with 100 ps edges, and the
+mode bench drives it from lna_ctrl through the PDK's buf_2 on vdig. Levels between the rails
+are not characterised. The gain settles within 0.1 dB of its new
 value 0.5 us after hl changes.
 
 ## Control block
@@ -109,8 +110,22 @@ It holds 81 cells in 1031 um² on a 50 x 50 um die, with no violation after deta
 
 ![Routed lna_ctrl](lna_ctrl.png)
 
-The mode bench does not yet co-simulate lna_ctrl with the transistors: it still drives hl
-from a source, and that run is open in `signoff/pending`.
+The mode bench runs the whole circuit with lna_ctrl in Icarus (d_cosim) and the PDK's buf_2
+on vdig driving the extracted core, at every corner. With vdig at 1.89 V and vdd at 1.71 V hl
+sits 0.2 V above the core's supply, and with vdig at 1.71 V and vdd at 1.89 V it sits 0.14 V
+under it. Both are safe, because hl reaches only gates.
+
+| Corner | vdd / vdig | HG gain | HL gain | Settling | Core current HG / HL | ready |
+|---|---|---|---|---|---|---|
+| tt | 1.80 / 1.80 V | 18.42 dB | 12.45 dB | 0.006 dB | 1.61 / 3.34 mA | settled |
+| ss_cold | 1.71 / 1.89 V | 17.56 dB | 11.89 dB | 0.079 dB | 1.10 / 2.28 mA | settled |
+| ss_hot | 1.71 / 1.89 V | 18.06 dB | 12.34 dB | 0.008 dB | 1.51 / 3.15 mA | settled |
+| ff_cold | 1.89 / 1.71 V | 18.74 dB | 12.59 dB | 0.004 dB | 1.66 / 3.51 mA | settled |
+| ff_hot | 1.71 / 1.89 V | 18.13 dB | 11.97 dB | 0.001 dB | 2.17 / 4.66 mA | settled |
+
+These are from `signoff sim signoff/ilmatch.toml mode --corner C` on the extracted core. The
+settling is the gain 0.5 us after hl changes against its settled value, the larger of the
+two changes, and "settled" means ready was high only with the gain settled (mode_ready).
 
 ## Electrical characteristics
 

@@ -774,10 +774,65 @@ and its one `conb_1` has no placement padding.
 - **Hold on the reset path.** After the clock tree, 19 removal endpoints were under the
   0.1 ns margin at the fast corner. The flow put one `dlygate4sd3_1` after `reset_sync[1]`.
 
-### Not built yet
+### Whole circuit with its logic
 
-The mode bench still drives `hl` from a source through 2 kohm. Its co-simulation of
-`lna_ctrl` with the transistors (d_cosim with Icarus, `hl` through the PDK's `buf_2` on vdig,
-and `ready_ok`) stands in `signoff/pending`. So do the cross-domain cases, with vdig at
-1.89 V against vdd at 1.71 V and the reverse, and the cause of the mode bench's six minutes at
-one crossing, which has not been found.
+The mode bench (`benches/mode.sp`) now runs `lna_ctrl` in Icarus through d_cosim, with the
+transistor core on the extracted netlist. A thin wrapper (`benches/lna_ctrl_cosim.sv`) gives
+d_cosim one input vector (clk, rst_n, hl_req) and one output vector (hl, ready). The clock,
+reset and request come from sources with 1 ns edges at vdig through adc_bridges at vdig/2.
+hl leaves through a dac_bridge into the PDK's `sky130_fd_sc_hd__buf_2` on vdig, simulated
+from its extracted layout, which drives the core's pin. Reset is released at 1 us and the
+request rises at 3 us, before the hold ends, so hl rises at 5.16 us. The request falls at
+5.75 us and hl falls at 6.85 us. The run ends at 8.5 us.
+
+`signoff sim signoff/ilmatch.toml mode --corner C` (extracted, one run at a time):
+
+| Corner | vdd / vdig | Gain HG / HL | settle_db | Core current HG / HL | vdig current | ready_ok | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 1.80 / 1.80 V | 18.42 / 12.45 dB | 0.006 dB | 1.61 / 3.34 mA | 3.8 nA | 1 | 70 s |
+| ss_cold | 1.71 / 1.89 V | 17.56 / 11.89 dB | 0.079 dB | 1.10 / 2.28 mA | 3.7 nA | 1 | 75 s |
+| ss_hot | 1.71 / 1.89 V | 18.06 / 12.34 dB | 0.008 dB | 1.51 / 3.15 mA | 4.1 nA | 1 | 73 s |
+| ff_cold | 1.89 / 1.71 V | 18.74 / 12.59 dB | 0.004 dB | 1.66 / 3.51 mA | 3.5 nA | 1 | 75 s |
+| ff_hot | 1.71 / 1.89 V | 18.13 / 11.97 dB | 0.001 dB | 2.17 / 4.66 mA | 5.0 nA | 1 | 75 s |
+
+The four crossings (`signoff sim benches/records.toml mode --corner C`) give 17.95 / 11.97,
+18.58 / 12.75, 18.38 / 12.60 and 18.44 / 12.32 dB, settle_db at most 0.088 dB and ready_ok 1,
+in 78 to 94 s each, within 0.03 dB of the bench that drove hl from a source.
+
+- **Cross-domain levels.** hl peaks at 1.914 V with vdig at 1.89 V and vdd at 1.71 V, and at
+  1.746 V with vdig at 1.71 V and vdd at 1.89 V. The ratio of the core's HL current to its HG
+  current is 2.07 to 2.11 at tt, the ss corners and ff_cold (where hl sits under vdd), and
+  2.15 at ff_hot. gmd stays at 1.0 to 1.4 mV in HG at every corner, and vdig draws 3.5 to
+  5.0 nA. We read no sign of a half-on inverter in lna_mode from these figures. The
+  source-driven bench's currents were not compared run for run.
+- **Timing seen on the transistors.** Entry comes 4.159 us (66.5 cycles) after reset is
+  released and exit 1.097 us (17.5 cycles) after the request falls, as in the logic bench.
+  ready rises 0.75 us after each change of hl.
+- **ready_ok.** It is 1 only when ready stayed under 0.1·vdig until hl rose, fell within 5 ns
+  of each change of hl and stayed low to the end of the window 0.5 us later, was over 0.9·vdig
+  in the settled HL window and the end window, and settle_db was at most 0.5 dB.
+
+### Failures met in the co-simulation
+
+- **Mode bench took five minutes a corner.** The old bench's step-marking pulses had 1 ps
+  edges, which put breakpoints 1 ps apart. ngspice restarts the step at a tenth of that after
+  each one, so the bursts took 160k of 168k time points, and the run took 295 to 335 s on the
+  extracted core at every corner, tt too (the 35 s figure was the schematic's). Spacing the
+  breakpoints out does not help, because each one falls back to a backward-Euler step whose
+  damping cost up to 0.14 dB. A 7.32 GHz sine on an unloaded 1 pF capacitor, gated with the
+  bursts, now holds the trapezoidal step near 9 ps with no breakpoints. The gain at tt is
+  18.414 dB (function bench 18.419 dB) in 62 to 94 s a run.
+- **PDK cell taken from its schematic.** signoff replaces a deck's include of the standard
+  cell library with the cell itself, and the rows then read as met on the schematic. A
+  `[[cell]]` entry that names the PDK's GDS and SPICE with `parasitics = "c"` makes it use the
+  extracted buf_2.
+- **hl above vdd rejected by the guard.** With vdig at 1.89 V and vdd at 1.71 V, hl is
+  1.105·vdd, outside the guard's 0.9 to 1.1. hl is now judged against vdig, the rail that
+  drives it.
+- **The board's hl source loaded the buffer.** `rhl` (2 kohm to a source at 0 V) would load
+  buf_2. The core and its board moved to `benches/core_board.spice`, which the mode bench
+  includes alone and `board.spice` includes before its hl source.
+- **XSPICE lowers trtol.** With A devices in the deck, ngspice reduces trtol to 1 and the step
+  control tightens everywhere. Every step figure above was taken under that setting.
+- **Function bench.** It still uses the 1 ps tick pulses (about 50 s at tt, extracted). It
+  was left as it is.
