@@ -34,8 +34,8 @@ aoutputs [hl_d ready_d] [hl_drive ready] output_bridge
 xbuffer hl_drive 0 0 vdig vdig hl sky130_fd_sc_hd__buf_2
 
 * TONE BURSTS
-* hl rises at 5.159 us (reset released at 1 us, two flops, 64 cycles of hold, one cycle to
-* enter, and the bridges) and falls at 6.847 us (request low at 5.75 us, two flops, 16 cycles).
+* hl rises at 5.097 us (reset released at 1 us, two flops, 64 cycles of hold, and the
+* bridges) and falls at 6.847 us (request low at 5.75 us, two flops, 16 cycles).
 * The tone (20 mV of EMF, -30 dBm available) is on for 75 periods around each window only,
 * so the step stays coarse between them. A burst is a sine and the same sine of opposite
 * sign started a whole number of periods later, which cancel exactly from then on. Each burst
@@ -43,8 +43,8 @@ xbuffer hl_drive 0 0 vdig vdig hl sky130_fd_sc_hd__buf_2
 * change of hl, the ten cycles from 0.5 us after it, and the last ten cycles of the run.
 .param period = {1 / 2.44g}
 .param burst = {75 * period}
-.param end1 = 5.1545u
-.param end2 = 5.6700u
+.param end1 = 5.0920u
+.param end2 = 5.6075u
 .param end3 = 6.8420u
 .param end4 = 7.3570u
 .param end5 = 8.5u

@@ -17,6 +17,9 @@ import measure  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 STARTUP_CORNERS = ["tt", "ss_cold"]
+MODE_CORNERS = ["tt", "ss_cold"]
+MODE_COLUMNS = ["time", "vout", "v_hl", "v_ready", "v_request", "v_vdig"]
+MODE_VIEW_START = 4.5e-6  # after the bias start-up, with the request already high
 LINEARITY_CORNERS = ["tt", "ss_cold", "ff_cold"]
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ss_hot": "tab:red",
           "ff_cold": "tab:green", "ff_hot": "tab:purple"}
@@ -102,6 +105,16 @@ def read_startup(run, corner):
     return table
 
 
+def read_mode(run, corner):
+    """The mode bench's table at a corner, with the gains that measure.py takes from it."""
+    folder = os.path.join(run, "mode", corner)
+    table = measure.read_table(os.path.join(folder, "mode.txt"), MODE_COLUMNS)
+    figures, failures = measure.bench_mode(folder)
+    if failures:
+        raise PlotError(f"{folder}: operating point outside the guard ({'; '.join(failures)})")
+    return table, figures
+
+
 def read_optional(path, columns):
     """A table that may be absent, with the reason when it cannot be used."""
     if not os.path.isfile(path):
@@ -176,6 +189,32 @@ def plot_startup(tables, output):
     axis.set_ylabel(f"fraction of value at {SETTLE_FINAL * 1e6:g} us")
     axis.legend(fontsize=7, loc="lower right")
     finish(figure, axis, "startup bench", output)
+
+
+def plot_mode(runs, output):
+    figure, (logic, signal) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.5), sharex=True,
+                                           gridspec_kw={"height_ratios": [1, 2]})
+    offsets = {"v_request": 2.0, "v_hl": 1.0, "v_ready": 0.0}
+    names = {"v_request": "hl_req", "v_hl": "hl", "v_ready": "ready"}
+    for corner, (table, figures) in runs.items():
+        time = table["time"] * 1e6
+        style = "-" if corner == MODE_CORNERS[0] else "--"
+        for column, offset in offsets.items():
+            logic.plot(time, offset + 0.8 * table[column] / table["v_vdig"].max(),
+                       color=COLORS[corner], linewidth=0.9, linestyle=style)
+        signal.plot(time, table["vout"] * 1e3, color=COLORS[corner], linewidth=0.5,
+                    label=f"{corner}: HG {figures['gain_db']:.2f} dB, HL {figures['gain_hl_db']:.2f} dB, "
+                          f"settling {figures['settle_db']:.3f} dB")
+    logic.set_yticks(list(offsets.values()), [names[column] for column in offsets])
+    logic.set_ylim(-0.2, 3.0)
+    logic.grid(True, linewidth=0.3)
+    signal.set_xlim(MODE_VIEW_START * 1e6, max(table["time"][-1] for table, _ in runs.values()) * 1e6)
+    inside = [table["vout"][table["time"] >= MODE_VIEW_START] * 1e3 for table, _ in runs.values()]
+    signal.set_ylim(min(values.min() for values in inside) - 20, max(values.max() for values in inside) + 60)
+    signal.set_xlabel("time (us)")
+    signal.set_ylabel("out, tone bursts (mV)")
+    signal.legend(fontsize=7, loc="lower left")
+    finish(figure, signal, "mode bench", output)
 
 
 def intercept(table):
@@ -277,6 +316,7 @@ def main(argv):
                                 int(limit(limits, "gain_mismatch", "samples")))
         startup = {corner: read_startup(arguments.run, corner) for corner in STARTUP_CORNERS}
         models, transistors = read_linearity(arguments.run, arguments.records)
+        modes = {corner: read_mode(arguments.run, corner) for corner in MODE_CORNERS}
         nf_max = limit(limits, "nf", "max")
         nf_stretch = limit(limits, "nf_stretch", "max")
         iip3_min = limit(limits, "iip3", "min")
@@ -289,6 +329,7 @@ def main(argv):
     plot_noise(noise, nf_max, nf_stretch, os.path.join(folder, "nf_corners.png"))
     plot_mismatch(samples, typical_gain, os.path.join(folder, "gain_mismatch.png"))
     plot_startup(startup, os.path.join(folder, "startup.png"))
+    plot_mode(modes, os.path.join(folder, "mode_change.png"))
     if models is None:
         print("linearity.png skipped: no model tables at tt in "
               f"{os.path.join(arguments.run, 'model')}")
