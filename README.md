@@ -112,8 +112,8 @@ slack 42.41 ns slow and 43.26 ns fast, hold slack 0.605 and 0.112 ns, no routing
 81 cells). These figures are from `signoff sim signoff/ilmatch.toml logic` and `flow`. The
 mode bench runs the whole circuit with `lna_ctrl` in Icarus (d_cosim), its hl through the
 PDK's buf_2 on the digital rail vdig, at every corner: HL gain 11.89 dB at worst (ss_cold),
-settling 0.079 dB at worst, and ready high only with the gain settled (mode_ready), from
-`signoff sim signoff/ilmatch.toml mode` on the extracted core. The datasheet gives the block's
+settling 0.086 dB at worst, and ready high only with the gain settled (mode_ready), from the
+clean-clone run of `.ci/run` on the extracted core. The datasheet gives the block's
 timing.
 
 Rows of our own judge HL, and one holds HG's IIP3 with margin, in the same run:
@@ -127,8 +127,8 @@ Rows of our own judge HL, and one holds HG's IIP3 with margin, in the same run:
 | noise figure | nf_hl | at most 8 dB | 3.01 dB | 3.89 dB (ss_hot) | 5.13 dB | 6.34 dB (ss_hot) |
 | stability, least mu | mu_hl | at least 1 | 1.32 | 1.23 (ss_hot) | 1.40 | 1.33 (ss_cold) |
 | power at tt | power_hl | at most 10 mW | 6.96 mW | | 8.10 mW | |
-| transient gain, mode bench | function_hl | at least 11 dB | | | 12.45 dB | 11.91 dB (ss_cold) |
-| gain 0.5 us after hl changes, against settled | mode_settle | at most 0.5 dB | | | 0.012 dB | 0.079 dB (ss_cold) |
+| transient gain, mode bench with lna_ctrl | function_hl | at least 11 dB | | | 12.46 dB | 11.89 dB (ss_cold) |
+| gain 0.5 us after hl changes, against settled | mode_settle | at most 0.5 dB | | | 0.007 dB | 0.086 dB (ss_cold) |
 | IIP3, two tones (model) | iip3_margin, iip3_hl | at least -8.5 dBm, at least -5 dBm | -4.35 dBm | -7.50 dBm (ss_cold) | -1.35 dBm | -4.41 dBm (ff_cold) |
 | model gain against transistors | model_gain_hl | at most 1 dB | 0.05 dB | 0.07 dB (ff_cold) | 0.19 dB | 0.21 dB (ff_cold) |
 | model NF against transistors | model_nf, model_nf_hl | at most 0.5 dB | 0.19 dB | 0.26 dB (ss_hot) | 0.20 dB | 0.25 dB (ss_hot) |

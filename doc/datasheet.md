@@ -117,15 +117,18 @@ under it. Both are safe, because hl reaches only gates.
 
 | Corner | vdd / vdig | HG gain | HL gain | Settling | Core current HG / HL | ready |
 |---|---|---|---|---|---|---|
-| tt | 1.80 / 1.80 V | 18.42 dB | 12.45 dB | 0.006 dB | 1.61 / 3.34 mA | settled |
-| ss_cold | 1.71 / 1.89 V | 17.56 dB | 11.89 dB | 0.079 dB | 1.10 / 2.28 mA | settled |
-| ss_hot | 1.71 / 1.89 V | 18.06 dB | 12.34 dB | 0.008 dB | 1.51 / 3.15 mA | settled |
+| tt | 1.80 / 1.80 V | 18.41 dB | 12.46 dB | 0.007 dB | 1.61 / 3.34 mA | settled |
+| ss_cold | 1.71 / 1.89 V | 17.57 dB | 11.89 dB | 0.086 dB | 1.10 / 2.28 mA | settled |
+| ss_hot | 1.71 / 1.89 V | 18.06 dB | 12.34 dB | 0.007 dB | 1.51 / 3.15 mA | settled |
 | ff_cold | 1.89 / 1.71 V | 18.74 dB | 12.59 dB | 0.004 dB | 1.66 / 3.51 mA | settled |
 | ff_hot | 1.71 / 1.89 V | 18.13 dB | 11.97 dB | 0.001 dB | 2.17 / 4.66 mA | settled |
 
-These are from `signoff sim signoff/ilmatch.toml mode --corner C` on the extracted core. The
+These are from `signoff run signoff/ilmatch.toml` (`.ci/run` on a clean clone), on the
+extracted core. The
 settling is the gain 0.5 us after hl changes against its settled value, the larger of the
 two changes, and "settled" means ready was high only with the gain settled (mode_ready).
+
+![Output and hl through a mode change at tt and ss_cold](mode_change.png)
 
 ## Electrical characteristics
 
@@ -164,8 +167,8 @@ linearity` on the extracted core.
 | Gain 2·Vout/Vemf at 2.44 GHz | at least 11 dB | 11.92 dB (ss_cold) | 12.46 dB | 12.60 dB (ff_cold) | extracted, ac |
 | Gain step, HG minus HL | 5.5 to 6.5 dB | 5.70 dB (ss_cold) | 5.97 dB | 6.16 dB (ff_hot) | extracted, ac |
 | Gain step over mismatch | 5.5 to 6.5 dB | 5.81 dB | | 6.08 dB | extracted, ac, 20 samples |
-| Gain, transient after hl rises | at least 11 dB | 11.91 dB (ss_cold) | 12.45 dB | 12.57 dB (ff_cold) | extracted, mode |
-| Gain 0.5 us after hl changes, against settled | at most 0.5 dB | 0.0003 dB (ff_hot) | 0.012 dB | 0.079 dB (ss_cold) | extracted, mode |
+| Gain, transient after lna_ctrl raises hl | at least 11 dB | 11.89 dB (ss_cold) | 12.46 dB | 12.59 dB (ff_cold) | extracted, mode |
+| Gain 0.5 us after hl changes, against settled | at most 0.5 dB | 0.001 dB (ff_hot) | 0.007 dB | 0.086 dB (ss_cold) | extracted, mode |
 | S11, 2.40 to 2.48 GHz | at most -10 dB | -21.2 dB (tt) | -21.2 dB | -15.5 dB (ff_cold) | extracted, ac |
 | Noise figure at 2.44 GHz | at most 8 dB | 3.84 dB (ff_cold) | 5.13 dB | 6.34 dB (ss_hot) | extracted, noise |
 | IIP3, two tones | at least -5 dBm (goal -3 dBm) | -4.41 dBm (ff_cold) | -1.35 dBm | -1.09 dBm (ss_hot) | model |

@@ -782,20 +782,25 @@ d_cosim one input vector (clk, rst_n, hl_req) and one output vector (hl, ready).
 reset and request come from sources with 1 ns edges at vdig through adc_bridges at vdig/2.
 hl leaves through a dac_bridge into the PDK's `sky130_fd_sc_hd__buf_2` on vdig, simulated
 from its extracted layout, which drives the core's pin. Reset is released at 1 us and the
-request rises at 3 us, before the hold ends, so hl rises at 5.16 us. The request falls at
+request rises at 3 us, before the hold ends, so hl rises at 5.10 us. The request falls at
 5.75 us and hl falls at 6.85 us. The run ends at 8.5 us.
 
-`signoff sim signoff/ilmatch.toml mode --corner C` (extracted, one run at a time):
+`signoff run signoff/ilmatch.toml` from `.ci/run` on a clean clone (extracted core), with
+the CPU time of each corner from `signoff sim signoff/ilmatch.toml mode --corner C`:
 
 | Corner | vdd / vdig | Gain HG / HL | settle_db | Core current HG / HL | vdig current | ready_ok | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 1.80 / 1.80 V | 18.42 / 12.45 dB | 0.006 dB | 1.61 / 3.34 mA | 3.8 nA | 1 | 70 s |
-| ss_cold | 1.71 / 1.89 V | 17.56 / 11.89 dB | 0.079 dB | 1.10 / 2.28 mA | 3.7 nA | 1 | 75 s |
-| ss_hot | 1.71 / 1.89 V | 18.06 / 12.34 dB | 0.008 dB | 1.51 / 3.15 mA | 4.1 nA | 1 | 73 s |
+| tt | 1.80 / 1.80 V | 18.41 / 12.46 dB | 0.007 dB | 1.61 / 3.34 mA | 3.8 nA | 1 | 75 s |
+| ss_cold | 1.71 / 1.89 V | 17.57 / 11.89 dB | 0.086 dB | 1.10 / 2.28 mA | 3.8 nA | 1 | 75 s |
+| ss_hot | 1.71 / 1.89 V | 18.06 / 12.34 dB | 0.007 dB | 1.51 / 3.15 mA | 4.1 nA | 1 | 73 s |
 | ff_cold | 1.89 / 1.71 V | 18.74 / 12.59 dB | 0.004 dB | 1.66 / 3.51 mA | 3.5 nA | 1 | 75 s |
-| ff_hot | 1.71 / 1.89 V | 18.13 / 11.97 dB | 0.001 dB | 2.17 / 4.66 mA | 5.0 nA | 1 | 75 s |
+| ff_hot | 1.71 / 1.89 V | 18.13 / 11.97 dB | 0.001 dB | 2.17 / 4.66 mA | 4.9 nA | 1 | 75 s |
 
-The four crossings (`signoff sim benches/records.toml mode --corner C`) give 17.95 / 11.97,
+The CPU times are from runs of the first placement of the bursts, before the hold was made
+exact, except tt (75 s after it).
+
+The four crossings (`signoff sim benches/records.toml mode --corner C`, run before the hold
+was made exact) give 17.95 / 11.97,
 18.58 / 12.75, 18.38 / 12.60 and 18.44 / 12.32 dB, settle_db at most 0.088 dB and ready_ok 1,
 in 78 to 94 s each, within 0.03 dB of the bench that drove hl from a source.
 
@@ -803,9 +808,9 @@ in 78 to 94 s each, within 0.03 dB of the bench that drove hl from a source.
   1.746 V with vdig at 1.71 V and vdd at 1.89 V. The ratio of the core's HL current to its HG
   current is 2.07 to 2.11 at tt, the ss corners and ff_cold (where hl sits under vdd), and
   2.15 at ff_hot. gmd stays at 1.0 to 1.4 mV in HG at every corner, and vdig draws 3.5 to
-  5.0 nA. We read no sign of a half-on inverter in lna_mode from these figures. The
+  4.9 nA. We read no sign of a half-on inverter in lna_mode from these figures. The
   source-driven bench's currents were not compared run for run.
-- **Timing seen on the transistors.** Entry comes 4.159 us (66.5 cycles) after reset is
+- **Timing seen on the transistors.** Entry comes 4.097 us (65.5 cycles) after reset is
   released and exit 1.097 us (17.5 cycles) after the request falls, as in the logic bench.
   ready rises 0.75 us after each change of hl.
 - **ready_ok.** It is 1 only when ready stayed under 0.1·vdig until hl rose, fell within 5 ns
@@ -834,5 +839,11 @@ in 78 to 94 s each, within 0.03 dB of the bench that drove hl from a source.
   includes alone and `board.spice` includes before its hl source.
 - **XSPICE lowers trtol.** With A devices in the deck, ngspice reduces trtol to 1 and the step
   control tightens everywhere. Every step figure above was taken under that setting.
+- **Bursts placed for the first RTL.** The bursts were first placed around the edges of an
+  image built from the RTL whose hold lasted one cycle too long. With the exact 64-cycle hold
+  hl rose 62.5 ns earlier, the first two windows lost their tone, and `signoff run` stopped the
+  mode bench with "the tone is not at full amplitude in every window" at every corner. The
+  first two bursts now end 62.5 ns earlier. The bench finds hl's edges from the run and fails
+  whenever a window has no full tone, so a change of the logic's timing cannot pass unseen.
 - **Function bench.** It still uses the 1 ps tick pulses (about 50 s at tt, extracted). It
   was left as it is.
