@@ -350,8 +350,7 @@ def bench_power(folder):
         if mode_failures:
             figures.update(failed(figure))
         else:
-            time = table["time"]
-            figures[figure] = 1e3 * np.trapezoid(table["power"], time) / (time[-1] - time[0])
+            figures[figure] = 1e3 * mean_over_time(table["time"], table["power"])
     return figures, failures
 
 
