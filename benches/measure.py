@@ -8,6 +8,12 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 RS = 50.0
 F0 = 2.44e9
+BAND = (2.40e9, 2.48e9)
+
+# Stability bench's output port: its DC block and the mixer load that the board puts on out.
+# Both are taken off S22 to give the core's own output impedance.
+PORT_BLOCK = 1e-9
+MIXER_LOAD = 150e-15
 
 # Operating-point guard: design currents of M1 and of the core's own supply pin in each
 # mode at every corner, from the ac bench's runs at tt. In HL the pin also carries MD (about
@@ -24,6 +30,16 @@ SU_OFF = 0.2  # start-up gate at most this far up once the bias runs
 FAILED = {"gain_db": -100.0, "s11_db": 100.0, "gm1_rs": 0.0, "nf_db": 100.0, "mu_min": 0.0,
           "power_mw": 100.0, "gain_hl_db": -100.0, "s11_hl_db": 100.0, "step_db": 100.0,
           "nf_hl_db": 100.0, "mu_hl_min": 0.0, "power_hl_mw": 100.0, "settle_db": 100.0}
+# Datasheet figures that no row judges, printed where their mode's guard fails
+for name in ("nf_2400_db", "nf_2480_db", "nf_hl_2400_db", "nf_hl_2480_db", "s12_db",
+             "s12_hl_db"):
+    FAILED[name] = 100.0
+for name in ("zout_re", "zout_im", "zout_hl_re", "zout_hl_im"):
+    FAILED[name] = 1e6
+for name in ("out_dc_v", "out_dc_hl_v"):
+    FAILED[name] = -1.0
+for name in ("current_ma", "current_hl_ma"):
+    FAILED[name] = 100.0
 
 # Columns of an operating-point table and of a transient's guard
 POINT_COLUMNS = ["i_m1", "i_core", "v_hl", "v_vdd", "v_gmd"]
@@ -113,11 +129,16 @@ def guard_failures(point, mode="hg"):
 
 # FIGURES
 
+def at_frequency(frequency, values, point):
+    """Value at one frequency, interpolated inside the swept range only."""
+    if not frequency[0] <= point <= frequency[-1]:
+        raise TableError(f"{point:g} Hz lies outside the sweep {frequency[0]:g} to "
+                         f"{frequency[-1]:g} Hz")
+    return float(np.interp(point, frequency, values))
+
+
 def at_f0(frequency, values):
-    """Value at 2.44 GHz, interpolated inside the swept range only."""
-    if not frequency[0] <= F0 <= frequency[-1]:
-        raise TableError(f"2.44 GHz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
-    return float(np.interp(F0, frequency, values))
+    return at_frequency(frequency, values, F0)
 
 
 def tone_amplitude(time, signal, frequency, periods):
@@ -310,47 +331,96 @@ def bench_ac(folder):
     return figures, hg_failures + hl_failures
 
 
-def noise_at_f0(path):
-    table = read_table(path, ["frequency", "inoise_spectrum"])
-    return noise_figure_db(at_f0(table["frequency"].real, table["inoise_spectrum"].real))
+def noise_at(point):
+    """Reader of the noise figure at one frequency from a mode's noise table."""
+    def reduce(folder, suffix):
+        table = read_table(os.path.join(folder, f"noise{suffix}.txt"),
+                           ["frequency", "inoise_spectrum"])
+        return noise_figure_db(at_frequency(table["frequency"].real,
+                                            table["inoise_spectrum"].real, point))
+    return reduce
 
 
-def each_mode(folder, table, names, reduce):
-    """One small-signal figure in HG and in HL, each failed on its own mode's guard."""
-    figures, failures = {}, []
-    for (mode, suffix), name in zip((("hg", ""), ("hl", "_hl")), names):
+def each_mode(folder, figures):
+    """Small-signal figures in HG and in HL, each failed on its own mode's guard.
+
+    figures holds (HG name, HL name, reduce), where reduce takes the run folder and the
+    mode's table suffix ("" or "_hl").
+    """
+    values, failures = {}, []
+    for index, (mode, suffix) in enumerate((("hg", ""), ("hl", "_hl"))):
         mode_failures = guard_failures(read_point(folder, f"op{suffix}.txt"), mode)
         failures += mode_failures
-        figures[name] = (FAILED[name] if mode_failures
-                         else reduce(os.path.join(folder, f"{table}{suffix}.txt")))
-    return figures, failures
+        for figure in figures:
+            name, reduce = figure[index], figure[2]
+            values[name] = FAILED[name] if mode_failures else reduce(folder, suffix)
+    return values, failures
 
 
 def bench_noise(folder):
-    return each_mode(folder, "noise", ("nf_db", "nf_hl_db"), noise_at_f0)
+    return each_mode(folder, [("nf_db", "nf_hl_db", noise_at(F0)),
+                              ("nf_2400_db", "nf_hl_2400_db", noise_at(BAND[0])),
+                              ("nf_2480_db", "nf_hl_2480_db", noise_at(BAND[1]))])
 
 
-def least_mu(path):
-    names = ["S_1_1", "S_1_2", "S_2_1", "S_2_2"]
-    table = read_table(path, ["frequency"] + names)
-    return float(np.min(mu_factor(*(table[name] for name in names))))
+S_NAMES = ["S_1_1", "S_1_2", "S_2_1", "S_2_2"]
+
+
+def two_port(folder, suffix):
+    table = read_table(os.path.join(folder, f"sp{suffix}.txt"), ["frequency"] + S_NAMES)
+    return table["frequency"].real, [table[name] for name in S_NAMES]
+
+
+def least_mu(folder, suffix):
+    return float(np.min(mu_factor(*two_port(folder, suffix)[1])))
+
+
+def isolation_db(folder, suffix):
+    """|S12| at 2.44 GHz in dB."""
+    frequency, (_, s12, _, _) = two_port(folder, suffix)
+    return 20 * math.log10(at_f0(frequency, np.abs(s12)))
+
+
+def output_impedance(s22):
+    """The core's impedance at out from S22 at 2.44 GHz, less the port's DC block and the
+    mixer load in parallel with it."""
+    omega = 2 * math.pi * F0
+    port = RS * (1 + s22) / (1 - s22) - 1 / (1j * omega * PORT_BLOCK)
+    return 1 / (1 / port - 1j * omega * MIXER_LOAD)
+
+
+def output_impedance_at_f0(folder, suffix):
+    frequency, (_, _, _, s22) = two_port(folder, suffix)
+    return output_impedance(at_f0(frequency, s22.real) + 1j * at_f0(frequency, s22.imag))
+
+
+def out_level(folder, suffix):
+    return float(read_table(os.path.join(folder, f"op{suffix}.txt"), ["v_out"])["v_out"][0])
 
 
 def bench_stability(folder):
-    return each_mode(folder, "sp", ("mu_min", "mu_hl_min"), least_mu)
+    return each_mode(folder, [
+        ("mu_min", "mu_hl_min", least_mu),
+        ("s12_db", "s12_hl_db", isolation_db),
+        ("zout_re", "zout_hl_re", lambda *run: output_impedance_at_f0(*run).real),
+        ("zout_im", "zout_hl_im", lambda *run: output_impedance_at_f0(*run).imag),
+        ("out_dc_v", "out_dc_hl_v", out_level)])
 
 
 def bench_power(folder):
+    """Supply power and current, the Ld branch included, in each mode."""
     figures, failures = {}, []
-    for mode, name, figure in (("hg", "power.txt", "power_mw"),
-                               ("hl", "power_hl.txt", "power_hl_mw")):
+    for mode, name, power, current in (("hg", "power.txt", "power_mw", "current_ma"),
+                                       ("hl", "power_hl.txt", "power_hl_mw", "current_hl_ma")):
         table = read_table(os.path.join(folder, name), ["time", "power"] + POINT_COLUMNS)
         mode_failures = guard_failures(table, mode)
         failures += mode_failures
         if mode_failures:
-            figures.update(failed(figure))
+            figures.update(failed(power, current))
         else:
-            figures[figure] = 1e3 * mean_over_time(table["time"], table["power"])
+            mean_power = mean_over_time(table["time"], table["power"])
+            figures[power] = 1e3 * mean_power
+            figures[current] = 1e3 * mean_power / mean_over_time(table["time"], table["v_vdd"])
     return figures, failures
 
 

@@ -25,8 +25,8 @@ let v_gmd = v(xdut.gmd)
 wrdata op.txt i_m1 i_core v_hl v_vdd v_gmd
 set supply = $&v_vdd
 
-* INPUT-REFERRED NOISE
-noise v(out) vsrc lin 3 2.43e9 2.45e9
+* INPUT-REFERRED NOISE, 2.40 TO 2.48 GHZ IN 10 MHZ STEPS
+noise v(out) vsrc lin 9 2.40e9 2.48e9
 setplot noise1
 wrdata noise.txt inoise_spectrum
 
@@ -40,7 +40,7 @@ let v_vdd = v(vdd)
 let v_gmd = v(xdut.gmd)
 wrdata op_hl.txt i_m1 i_core v_hl v_vdd v_gmd
 
-noise v(out) vsrc lin 3 2.43e9 2.45e9
+noise v(out) vsrc lin 9 2.40e9 2.48e9
 setplot noise3
 wrdata noise_hl.txt inoise_spectrum
 .endc

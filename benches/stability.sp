@@ -1,4 +1,4 @@
-ilmatch stability bench: mu factor from 0.1 to 20 GHz, in HG and then HL
+ilmatch stability bench: mu factor from 0.1 to 20 GHz, isolation and output impedance, in HG and then HL
 .include $ROOT/spice/ilmatch_core.spice
 .include $ROOT/spice/coils.spice
 .include $ROOT/benches/board.spice
@@ -26,7 +26,8 @@ let i_core = i(vcore)
 let v_hl = v(hl)
 let v_vdd = v(vdd)
 let v_gmd = v(xdut.gmd)
-wrdata op.txt i_m1 i_core v_hl v_vdd v_gmd
+let v_out = v(out)
+wrdata op.txt i_m1 i_core v_hl v_vdd v_gmd v_out
 set supply = $&v_vdd
 
 * TWO-PORT
@@ -41,7 +42,8 @@ let i_core = i(vcore)
 let v_hl = v(hl)
 let v_vdd = v(vdd)
 let v_gmd = v(xdut.gmd)
-wrdata op_hl.txt i_m1 i_core v_hl v_vdd v_gmd
+let v_out = v(out)
+wrdata op_hl.txt i_m1 i_core v_hl v_vdd v_gmd v_out
 
 sp dec 40 0.1e9 20e9
 wrdata sp_hl.txt S_1_1 S_1_2 S_2_1 S_2_2

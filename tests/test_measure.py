@@ -86,6 +86,14 @@ def test_noise_bench_reads_the_density_at_f0(tmp_path):
     assert figures["nf_hl_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
 
 
+def test_noise_bench_reads_each_band_edge(tmp_path):
+    folder = both_modes(tmp_path, noise="noise_around_f0.txt")
+    figures, _ = measure.bench_noise(folder)
+    assert figures["nf_2400_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
+    assert figures["nf_2480_db"] == pytest.approx(10 * math.log10(5), abs=1e-4)
+    assert figures["nf_hl_2480_db"] == pytest.approx(10 * math.log10(5), abs=1e-4)
+
+
 def test_noise_sweep_that_misses_f0_is_an_error(tmp_path):
     folder = both_modes(tmp_path, noise="noise_below_f0.txt")
     with pytest.raises(measure.TableError):
@@ -161,6 +169,38 @@ def test_stability_takes_the_least_mu_in_either_order(tmp_path, case):
     assert failures == []
     assert figures["mu_min"] == pytest.approx(1 / 0.51)
     assert figures["mu_hl_min"] == pytest.approx(1 / 0.51)
+
+
+def test_isolation_and_output_impedance_of_a_known_port(tmp_path):
+    folder = both_modes(tmp_path, sp="sp_known_port.txt")
+    figures, failures = measure.bench_stability(folder)
+    assert failures == []
+    assert figures["s12_db"] == pytest.approx(-40.0)
+    assert figures["zout_re"] == pytest.approx(40.0, abs=1e-3)
+    assert figures["zout_im"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["out_dc_v"] == pytest.approx(0.95)
+    assert figures["out_dc_hl_v"] == pytest.approx(0.93)
+
+
+def test_output_impedance_takes_off_the_mixer_load():
+    omega = 2 * math.pi * measure.F0
+    port = 1 / (1 / 100 + 1j * omega * measure.MIXER_LOAD) + 1 / (1j * omega * measure.PORT_BLOCK)
+    s22 = (port - 50) / (port + 50)
+    assert measure.output_impedance(s22) == pytest.approx(100, abs=1e-6)
+    assert abs(measure.output_impedance(-s22) - 100) > 50
+
+
+def test_stability_without_the_output_level_is_an_error(tmp_path):
+    folder = both_modes(tmp_path, hg="op_no_out.txt", sp="sp_known_port.txt")
+    with pytest.raises(measure.TableError):
+        measure.bench_stability(folder)
+
+
+def test_output_level_of_a_failed_guard_is_marked(tmp_path):
+    folder = both_modes(tmp_path, hg="op_dead.txt", sp="sp_known_port.txt")
+    figures, failures = measure.bench_stability(folder)
+    assert len(failures) == 1 and figures["out_dc_v"] == -1.0 and figures["zout_re"] == 1e6
+    assert figures["out_dc_hl_v"] == pytest.approx(0.93)
 
 
 # OPERATING-POINT GUARD
@@ -549,7 +589,8 @@ def run_command(folder, bench):
 def test_command_prints_the_figure(tmp_path):
     result = run_command(both_modes(tmp_path, sp="sp_worst_last.txt"), "stability")
     assert result.returncode == 0
-    assert result.stdout.split("\n")[:2] == ["mu_min = 1.96078", "mu_hl_min = 1.96078"]
+    lines = result.stdout.split("\n")
+    assert "mu_min = 1.96078" in lines and "mu_hl_min = 1.96078" in lines
 
 
 def test_command_fails_on_a_garbled_table(tmp_path):
@@ -559,3 +600,22 @@ def test_command_fails_on_a_garbled_table(tmp_path):
 
 def test_command_fails_without_its_run_folder():
     assert run_command(None, "stability").returncode != 0
+
+
+# POWER
+
+def power_table(path, power, v_vdd, i_core):
+    with open(path, "w") as handle:
+        handle.write("time power i_m1 i_core v_hl v_vdd v_gmd\n")
+        for time in (3e-6, 4e-6, 5e-6):
+            handle.write(f"{time} {power} 2.2e-3 {i_core} {0 if i_core < 2e-3 else v_vdd} "
+                         f"{v_vdd} 0\n")
+
+
+def test_supply_current_is_power_over_the_supply(tmp_path):
+    power_table(tmp_path / "power.txt", 7.2e-3, 1.8, 1.6e-3)
+    power_table(tmp_path / "power_hl.txt", 8.55e-3, 1.9, 3.2e-3)
+    figures, failures = measure.bench_power(str(tmp_path))
+    assert failures == []
+    assert figures["power_mw"] == pytest.approx(7.2) and figures["current_ma"] == pytest.approx(4.0)
+    assert figures["current_hl_ma"] == pytest.approx(4.5)
