@@ -2,15 +2,17 @@
 `timescale 1ns / 1ps
 
 module lna_ctrl_cosim (
-    input  logic [2:0] inputs,   // clk, rst_n, hl_req
-    output logic [1:0] outputs   // hl, ready
+    input  logic [3:0] inputs,   // clk, rst_n, rx_en, hl_req
+    output logic [2:0] outputs   // hl, en, ready
 );
 
   lna_ctrl control (
-      .clk   (inputs[2]),
-      .rst_n (inputs[1]),
+      .clk   (inputs[3]),
+      .rst_n (inputs[2]),
+      .rx_en (inputs[1]),
       .hl_req(inputs[0]),
-      .hl    (outputs[1]),
+      .hl    (outputs[2]),
+      .en    (outputs[1]),
       .ready (outputs[0])
   );
 

@@ -7,15 +7,19 @@ module lna_ctrl_reset_tb;
   logic clk = 1'b0;
   logic running = 1'b0;
   logic rst_n;
+  logic rx_en;
   logic hl_req;
   logic hl;
+  logic en;
   logic ready;
 
   lna_ctrl dut (
       .clk(clk),
       .rst_n(rst_n),
+      .rx_en(rx_en),
       .hl_req(hl_req),
       .hl(hl),
+      .en(en),
       .ready(ready)
   );
 
@@ -36,6 +40,7 @@ module lna_ctrl_reset_tb;
   int samples = 0;
   int unknown_outputs = 0;
   int hl_seen_high = 0;
+  int en_seen_high = 0;
 
   function automatic bit unknown(input logic value);
     return value !== 1'b0 && value !== 1'b1;
@@ -45,11 +50,13 @@ module lna_ctrl_reset_tb;
     #1;
     forever begin
       samples++;
-      if (unknown(hl) || unknown(ready)) begin
+      if (unknown(hl) || unknown(en) || unknown(ready)) begin
         unknown_outputs++;
-        if (unknown_outputs <= 20) $display("unknown output at %.1f ns: hl %b ready %b", $realtime, hl, ready);
+        if (unknown_outputs <= 20)
+          $display("unknown output at %.1f ns: hl %b en %b ready %b", $realtime, hl, en, ready);
       end
       if (hl === 1'b1) hl_seen_high++;
+      if (en === 1'b1) en_seen_high++;
       #(PERIOD);
     end
   end
@@ -58,10 +65,12 @@ module lna_ctrl_reset_tb;
   initial begin
     rst_n <= 1'b0;  // nonblocking, so the DUT's processes already wait for its edge
     hl_req = 1'bx;
+    rx_en = 1'bx;
 
-    // reset with no clock, the request undriven and then high
+    // reset with no clock, the inputs undriven and then high
     #(20 * PERIOD);
     hl_req = 1'b1;
+    rx_en = 1'b1;
     #(20 * PERIOD);
 
     // reset with the clock running
@@ -91,10 +100,24 @@ module lna_ctrl_reset_tb;
     rst_n = 1'b1;
     #(80 * PERIOD);
 
-    $display("reset samples %0d, of which %0d in HL", samples, hl_seen_high);
+    // rx_en undriven in reset, low through the release, then high into HL
+    rst_n = 1'b0;
+    rx_en = 1'bx;
+    hl_req = 1'b1;
+    #(10 * PERIOD);
+    rx_en = 1'b0;
+    #(5 * PERIOD);
+    rst_n = 1'b1;
+    #(40 * PERIOD);
+    rx_en = 1'b1;
+    #(80 * PERIOD);
+    if (hl !== 1'b1) $display("hl did not reach HL after the last wake");
+
+    $display("reset samples %0d, of which %0d in HL and %0d with en high", samples, hl_seen_high, en_seen_high);
     if (hl_seen_high == 0) $display("the sequence never reached HL");
+    if (en_seen_high == 0) $display("the sequence never raised en");
     $display("unknown_outputs = %0d", unknown_outputs);
-    if (hl_seen_high > 0) $display("lna_ctrl_reset_tb: end");
+    if (hl_seen_high > 0 && en_seen_high > 0) $display("lna_ctrl_reset_tb: end");
     $finish;
   end
 
