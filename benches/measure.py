@@ -33,7 +33,8 @@ POINT_COLUMNS = ["i_m1", "i_core", "v_hl", "v_vdd", "v_gmd"]
 MODE_PERIODS = 10
 MODE_LEAD = 10e-9
 MODE_SETTLE = 0.5e-6
-MODE_COLUMNS = ["time", "vout", "vemf", "v_ready", "v_rst", "v_request", "v_vdig", "i_vdig"]
+MODE_COLUMNS = ["time", "vout", "vemf", "v_en", "v_ready", "v_rst", "v_enable", "v_request", "v_vdig",
+                "i_vdig"]
 
 # ready, as a fraction of vdig, is low below READY_LOW and high above READY_HIGH. It leaves the
 # logic on the same clock edge as hl, so after a change of hl it is judged from READY_GRACE on,
@@ -251,6 +252,26 @@ def ready_failures(time, ready, rise, fall, stops, length):
     return failures
 
 
+def en_failures(time, en, released, rise):
+    """Reasons why en (as a fraction of vdig) did not follow rx_en, held high, out of reset.
+
+    en must be low up to reset's release, rise once between the release and hl's rise, and
+    stay high from READY_GRACE after its rise to the end of the record.
+    """
+    rises, falls = crossings(time, en)
+    if len(rises) != 1 or falls or not released < rises[0] < rise:
+        return ["en does not rise once, between reset's release and hl's rise"]
+
+    failures = []
+    before = en[time <= released]
+    after = en[time >= rises[0] + READY_GRACE]
+    if before.size == 0 or np.max(before) >= READY_LOW:
+        failures.append("en not low before reset's release")
+    if after.size == 0 or np.min(after) <= READY_HIGH:
+        failures.append("en not high from its rise to the end")
+    return failures
+
+
 # BENCHES
 
 def read_point(folder, name, extra=()):
@@ -360,7 +381,9 @@ def bench_mode(folder):
     if not np.all(table["v_vdig"] > 0):
         raise ValueError("mode.txt: vdig is not up throughout the record")
     rail = {name: table[name] / table["v_vdig"]
-            for name in ("v_hl", "v_ready", "v_rst", "v_request")}
+            for name in ("v_hl", "v_en", "v_ready", "v_rst", "v_enable", "v_request")}
+    if not np.all(rail["v_enable"] > READY_HIGH):
+        raise ValueError("mode.txt: rx_en is not high throughout the record")
     rise, fall = mode_edges(time, rail["v_hl"])
     length = MODE_PERIODS / F0
     stops = {"hg": rise - MODE_LEAD, "hl_early": rise + MODE_SETTLE + length,
@@ -407,6 +430,13 @@ def bench_mode(folder):
                          "or the request never falls before hl does")
     figures["hold_us"] = 1e6 * (rise - released[0])
     figures["exit_us"] = 1e6 * (fall - dropped[-1])
+
+    enable = en_failures(time, rail["v_en"], released[0], rise)
+    for reason in enable:
+        print(f"measure.py: en_ok is 0: {reason}", file=sys.stderr)
+    figures["en_ok"] = 0.0 if enable else 1.0
+    if not enable:
+        figures["en_us"] = 1e6 * (crossings(time, rail["v_en"])[0][0] - released[0])
 
     ready = ready_failures(time, rail["v_ready"], rise, fall, stops, length)
     if figures["settle_db"] > SETTLE_MAX_DB:

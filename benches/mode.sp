@@ -11,43 +11,72 @@ vsup vdd 0 pwl(0 0 1u {vdd})
 vdig vdig 0 {vdig}
 rsrc emf rf 50
 
+* TIMING
+* Every edge of the run is computed here from the clock and the control block's counts, so
+* that a change of a count moves the bursts with it. Clock edges cross vdig/2 at edge0 plus
+* whole periods. rst_n is released at release, rx_en is high from the start, and hl_req rises
+* at request_on and falls at request_off. A rise of rst_n is taken by the reset synchroniser
+* at the next edge and reaches the logic one edge later. en rises two edges after that. hl
+* rises after the later of the reset hold, the wake hold and the request's two flops, and
+* falls exit cycles after the request's fall is first sampled, plus one.
+.param tclk = 62.5n
+.param edge0 = {tclk / 2 + 0.5n}
+.param release = 1u
+.param request_on = 3u
+.param request_off = 5.75u
+.param tstop = 8.5u
+.param hold = 64
+.param wake = 32
+.param exit = 16
+.param released_edge = {ceil((release - edge0) / tclk) + 1}
+.param request_edge = {ceil((request_on - edge0) / tclk)}
+.param rise_edge = {max(released_edge + hold, max(released_edge + 2 + wake, request_edge + 2))}
+.param fall_edge = {ceil((request_off - edge0) / tclk) + exit + 1}
+.param hl_rise = {edge0 + rise_edge * tclk}
+.param hl_fall = {edge0 + fall_edge * tclk}
+.csparam tstop = {tstop}
+
 * CONTROL INPUTS
-* 16 MHz clock, reset released at 1 us, request raised at 3 us (before the start-up hold
-* ends) and dropped at 5.75 us, all with 1 ns edges at the digital rail
-vclk clk 0 pulse(0 {vdig} 31.25n 1n 1n 30.25n 62.5n)
-vrst rst_n 0 pwl(0 0 1u 0 1.001u {vdig})
-vreq hl_req 0 pwl(0 0 3u 0 3.001u {vdig} 5.75u {vdig} 5.751u 0)
-ainputs [clk rst_n hl_req] [clk_d rst_d request_d] input_bridge
+* 16 MHz clock, reset released before the start-up hold, request raised before the hold ends
+* and dropped in HL, all with 1 ns edges at the digital rail
+vclk clk 0 pulse(0 {vdig} {tclk / 2} 1n 1n {tclk / 2 - 1n} {tclk})
+vrst rst_n 0 pwl(0 0 {release} 0 {release + 1n} {vdig})
+ven rx_en 0 {vdig}
+vreq hl_req 0 pwl(0 0 {request_on} 0 {request_on + 1n} {vdig} {request_off} {vdig} {request_off + 1n} 0)
+ainputs [clk rst_n rx_en hl_req] [clk_d rst_d enable_d request_d] input_bridge
 .model input_bridge adc_bridge in_low={vdig / 2} in_high={vdig / 2}
 
 * CONTROL BLOCK
-actrl [clk_d rst_d request_d] [hl_d ready_d] control
+actrl [clk_d rst_d enable_d request_d] [hl_d en_d ready_d] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/lna_ctrl_cosim.vvp"]
 
 * OUTPUTS
-* hl leaves the logic through the kit's buf_2 on the digital rail, as the placed output
-* cell would drive it. signoff drops the library included above and puts in the buf_2
+* hl and en leave the logic through the kit's buf_2 on the digital rail, as the placed output
+* cells would drive them. signoff drops the library included above and puts in the buf_2
 * extracted from the kit's layout (its [[cell]] entry). An unknown output sits at half the
-* rail, which fails the guard and ready_ok.
-aoutputs [hl_d ready_d] [hl_drive ready] output_bridge
+* rail, which fails the guard, en_ok and ready_ok. The node en carries only its buffer's
+* output until the core has a pin of that name.
+aoutputs [hl_d en_d ready_d] [hl_drive en_drive ready] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdig} out_undef={vdig / 2}
 xbuffer hl_drive 0 0 vdig vdig hl sky130_fd_sc_hd__buf_2
+xbuffer_en en_drive 0 0 vdig vdig en sky130_fd_sc_hd__buf_2
 
 * TONE BURSTS
-* hl rises at 5.097 us (reset released at 1 us, two flops, 64 cycles of hold, and the
-* bridges) and falls at 6.847 us (request low at 5.75 us, two flops, 16 cycles).
 * The tone (20 mV of EMF, -30 dBm available) is on for 75 periods around each window only,
 * so the step stays coarse between them. A burst is a sine and the same sine of opposite
 * sign started a whole number of periods later, which cancel exactly from then on. Each burst
 * ends at least 5 ns after its window (measure.py): the last ten cycles up to 10 ns before a
 * change of hl, the ten cycles from 0.5 us after it, and the last ten cycles of the run.
+* hl reaches its node about 2.75 ns after the clock edge (bridge and buf_2).
 .param period = {1 / 2.44g}
 .param burst = {75 * period}
-.param end1 = 5.0920u
-.param end2 = 5.6075u
-.param end3 = 6.8420u
-.param end4 = 7.3570u
-.param end5 = 8.5u
+.param lead = 2.25n
+.param settled = {0.5u + 10 * period + 9n}
+.param end1 = {hl_rise - lead}
+.param end2 = {hl_rise + settled}
+.param end3 = {hl_fall - lead}
+.param end4 = {hl_fall + settled}
+.param end5 = {tstop}
 vburst1 emf b1 sin(0 20m 2.44g {end1 - burst})
 vstop1 b1 b2 sin(0 -20m 2.44g {end1})
 vburst2 b2 b3 sin(0 20m 2.44g {end2 - burst})
@@ -80,13 +109,15 @@ cpace pace 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(emf) v(hl) v(ready) v(rst_n) v(hl_req) v(vdd) v(vdig) v(xdut.gmd) vls#branch vcore#branch vdig#branch
-tran 5n 8.5u
+save v(out) v(emf) v(hl) v(en) v(ready) v(rst_n) v(rx_en) v(hl_req) v(vdd) v(vdig) v(xdut.gmd) vls#branch vcore#branch vdig#branch
+tran 5n $&tstop
 let vout = v(out)
 let vemf = v(emf)
 let v_hl = v(hl)
+let v_en = v(en)
 let v_ready = v(ready)
 let v_rst = v(rst_n)
+let v_enable = v(rx_en)
 let v_request = v(hl_req)
 let v_vdd = v(vdd)
 let v_vdig = v(vdig)
@@ -94,6 +125,6 @@ let v_gmd = v(xdut.gmd)
 let i_m1 = i(vls)
 let i_core = i(vcore)
 let i_vdig = -i(vdig)
-wrdata mode.txt vout vemf v_hl v_ready v_rst v_request v_vdd v_vdig v_gmd i_m1 i_core i_vdig
+wrdata mode.txt vout vemf v_hl v_en v_ready v_rst v_enable v_request v_vdd v_vdig v_gmd i_m1 i_core i_vdig
 .endc
 .end

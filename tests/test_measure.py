@@ -244,6 +244,7 @@ def test_ac_bench_fails_without_its_hl_operating_point(tmp_path):
 
 MODE_RISE, MODE_FALL, MODE_END = 5.16e-6, 6.85e-6, 8.5e-6  # near benches/mode.sp
 RESET_RELEASE, REQUEST_FALL = 1.0e-6, 5.75e-6
+EN_RISE = RESET_RELEASE + 0.22e-6
 SETTLED_GAINS = (18.5, 12.6, 12.5, 18.3, 18.5)  # dB, in burst order
 
 
@@ -262,17 +263,19 @@ def step(time, start, rail):
 
 def mode_record(path, gains=SETTLED_GAINS, hl_core=3.2e-3, hg_gmd=1e-3, rise=MODE_RISE,
                 fall=MODE_FALL, bursts=None, ready=None, ready_level=1.0, vdd=1.8, vdig=1.8,
-                hl_level=1.0, drop=None):
+                hl_level=1.0, en=None, en_level=1.0, enable_level=1.0, drop=None):
     """Write a mode table whose five windows have the given gains (dB), in burst order.
 
-    ready is a list of the spans (start, stop) in which it is high, at ready_level of vdig.
+    ready and en are lists of the spans (start, stop) in which each is high, at ready_level
+    and en_level of vdig.
     """
     bursts = bursts or mode_bursts(rise, fall)
     ready = default_ready(rise, fall, MODE_END) if ready is None else ready
+    en = [(EN_RISE, MODE_END + 1e-6)] if en is None else en
     burst = 75 / measure.F0
     time = [np.arange(0, MODE_END, 1e-9), [rise, rise + 1e-9, fall, fall + 1e-9, MODE_END]]
     time += [np.linspace(stop - burst, stop, 6000) for stop in bursts]
-    time += [[start, start + 1e-9, stop, stop + 1e-9] for start, stop in ready]
+    time += [[start, start + 1e-9, stop, stop + 1e-9] for start, stop in ready + en]
     time = np.unique(np.concatenate(time))
     time = time[time <= MODE_END]
     omega = 2 * math.pi * measure.F0
@@ -285,9 +288,11 @@ def mode_record(path, gains=SETTLED_GAINS, hl_core=3.2e-3, hg_gmd=1e-3, rise=MOD
         emf[inside] = 0.02 * np.sin(omega * time[inside])
         out[inside] = 0.01 * 10 ** (gain / 20) * np.sin(omega * time[inside] + 0.7)
     out += 0.96
-    ready_wave = np.zeros_like(time)
-    for start, stop in ready:
-        ready_wave += step(time, start, 1.0) - step(time, stop, 1.0)
+    def spans(pieces):
+        wave = np.zeros_like(time)
+        for start, stop in pieces:
+            wave += step(time, start, 1.0) - step(time, stop, 1.0)
+        return wave
 
     # vdig draws 2 nA between the bursts and none in them.
     in_burst = np.zeros_like(time, dtype=bool)
@@ -296,8 +301,10 @@ def mode_record(path, gains=SETTLED_GAINS, hl_core=3.2e-3, hg_gmd=1e-3, rise=MOD
 
     high = level > 0.5
     columns = {"time": time, "vout": out, "vemf": emf, "v_hl": hl_level * vdig * level,
-               "v_ready": ready_level * vdig * ready_wave,
+               "v_en": en_level * vdig * spans(en),
+               "v_ready": ready_level * vdig * spans(ready),
                "v_rst": step(time, RESET_RELEASE, vdig),
+               "v_enable": np.full_like(time, enable_level * vdig),
                "v_request": step(time, 3e-6, vdig) - step(time, REQUEST_FALL, vdig),
                "v_vdd": np.full_like(time, vdd), "v_vdig": np.full_like(time, vdig),
                "v_gmd": np.where(high, 1.5, hg_gmd), "i_m1": np.full_like(time, 2.2e-3),
@@ -321,6 +328,8 @@ def test_mode_figures_of_a_known_record(tmp_path):
     assert figures["hold_us"] == pytest.approx(4.16, abs=1e-6)
     assert figures["exit_us"] == pytest.approx(1.10, abs=1e-6)
     assert figures["ready_ok"] == 1.0
+    assert figures["en_ok"] == 1.0
+    assert figures["en_us"] == pytest.approx(0.22, abs=1e-6)
 
 
 def test_vdig_current_is_weighted_by_time_not_by_samples(tmp_path):
@@ -430,6 +439,45 @@ def test_ready_with_the_gain_unsettled_fails(tmp_path):
     assert figures["ready_ok"] == 0.0
 
 
+# EN
+
+EN_FAULTS = {
+    "high_in_reset": [(0.5e-6, MODE_END + 1e-6)],
+    "after_hl": [(MODE_RISE + 0.1e-6, MODE_END + 1e-6)],
+    "dropping_in_hl": [(EN_RISE, 6e-6), (6.1e-6, MODE_END + 1e-6)],
+    "falling_at_the_end": [(EN_RISE, MODE_END - 0.1e-6)],
+    "never_high": [],
+}
+
+
+@pytest.mark.parametrize("case", EN_FAULTS)
+def test_en_out_of_turn_fails(tmp_path, capsys, case):
+    folder = mode_record(tmp_path / "mode.txt", en=EN_FAULTS[case])
+    figures, _ = measure.bench_mode(folder)
+    assert figures["en_ok"] == 0.0 and "en_us" not in figures
+    assert "en_ok is 0" in capsys.readouterr().err
+    assert figures["ready_ok"] == 1.0
+
+
+def test_en_at_half_rail_fails(tmp_path):
+    folder = mode_record(tmp_path / "mode.txt", en_level=0.6)
+    figures, _ = measure.bench_mode(folder)
+    assert figures["en_ok"] == 0.0
+
+
+def test_en_rise_is_timed_from_reset_release(tmp_path):
+    folder = mode_record(tmp_path / "mode.txt", en=[(EN_RISE + 1e-6, MODE_END + 1e-6)])
+    figures, _ = measure.bench_mode(folder)
+    assert figures["en_ok"] == 1.0
+    assert figures["en_us"] == pytest.approx(1.22, abs=1e-6)
+
+
+def test_rx_en_not_high_is_an_error(tmp_path):
+    folder = mode_record(tmp_path / "mode.txt", enable_level=0.5)
+    with pytest.raises(ValueError):
+        measure.bench_mode(folder)
+
+
 # MODE RECORD ERRORS
 
 @pytest.mark.parametrize("offset", [0.502e-6, 0.540e-6])
@@ -447,7 +495,7 @@ def test_mode_hl_that_never_falls_is_an_error(tmp_path):
         measure.bench_mode(folder)
 
 
-@pytest.mark.parametrize("column", ["v_ready", "v_vdig", "i_vdig", "v_rst"])
+@pytest.mark.parametrize("column", ["v_ready", "v_vdig", "i_vdig", "v_rst", "v_en", "v_enable"])
 def test_mode_missing_column_is_an_error(tmp_path, column):
     folder = mode_record(tmp_path / "mode.txt", drop=column)
     with pytest.raises(measure.TableError):
