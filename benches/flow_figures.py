@@ -11,7 +11,8 @@ CORNERS = {
     "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
-HL_DRIVER = "sky130_fd_sc_hd__buf_2"
+OUTPUT_DRIVER = "sky130_fd_sc_hd__buf_2"
+DRIVEN = ("hl", "en")  # ports into the core, each driven by a buf_2 in the mode bench
 RESULTS = "results/sky130hd/lna_ctrl/base"
 ROUTE_LOG = "logs/sky130hd/lna_ctrl/base/5_2_route.log"
 ROUTE_DRC = "reports/sky130hd/lna_ctrl/base/5_route_drc.rpt"
@@ -78,7 +79,8 @@ def design_figures(lines):
         if name in figures:
             raise ReportError(f"design: {name} given twice")
         figures[name] = value
-    for name in ("cells", "area_um2", "hl_driver"):
+    drivers = [f"{port}_driver" for port in DRIVEN]
+    for name in ("cells", "area_um2", *drivers):
         if name not in figures:
             raise ReportError(f"design: no {name}")
     cells = number(figures["cells"], "cells")
@@ -87,11 +89,11 @@ def design_figures(lines):
     area = number(figures["area_um2"], "area_um2")
     if area <= 0:
         raise ReportError(f"area_um2: {area} is not an area")
-    return {"cells": int(cells), "area_um2": area, "hl_driver": figures["hl_driver"]}
+    return {"cells": int(cells), "area_um2": area, **{name: figures[name] for name in drivers}}
 
 
 def read_timing(text):
-    """Worst setup and hold slack (ns), cells, area and the cell on hl from one corner's report."""
+    """Worst setup and hold slack (ns), cells, area and the cells on hl and en from one corner's report."""
     parts = sections(text)
     for name in ("setup", "hold", "design"):
         if name not in parts:
@@ -130,13 +132,16 @@ def read_route(log, drc):
 
 
 def check_design(timing):
-    """Both corners read one netlist, whose hl port is driven by the cell of the mode bench."""
+    """Both corners read one netlist, whose hl and en ports are driven by the cell of the mode bench."""
     slow, fast = timing["slow"], timing["fast"]
-    for name in ("cells", "area_um2", "hl_driver"):
+    drivers = [f"{port}_driver" for port in DRIVEN]
+    for name in ("cells", "area_um2", *drivers):
         if slow[name] != fast[name]:
             raise ReportError(f"{name} differs between corners ({slow[name]}, {fast[name]})")
-    if slow["hl_driver"] != HL_DRIVER:
-        raise ReportError(f"hl is driven by {slow['hl_driver']}, and the mode bench has {HL_DRIVER} there")
+    for port in DRIVEN:
+        cell = slow[f"{port}_driver"]
+        if cell != OUTPUT_DRIVER:
+            raise ReportError(f"{port} is driven by {cell}, and the mode bench has {OUTPUT_DRIVER} there")
 
 
 # RUN
@@ -196,7 +201,8 @@ def main():
         return 1
 
     slow = timing["slow"]
-    print(f"hl is driven by {slow['hl_driver']}")
+    for port in DRIVEN:
+        print(f"{port} is driven by {slow[port + '_driver']}")
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {timing[corner]['setup_slack']:.4f}")
     for corner in CORNERS:

@@ -32,4 +32,4 @@ export LNA_CTRL_SDC = $(SDC_FILE)
 
 # RUN
 export OR_SEED = 1
-export NUM_CORES = 4
+export NUM_CORES = 2

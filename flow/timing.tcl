@@ -25,6 +25,8 @@ foreach cell [get_cells *] {
 }
 puts "cells $count"
 puts "area_um2 [format %.2f $area]"
-foreach pin [get_pins -of_objects [get_nets hl] -filter "direction == output"] {
-    puts "hl_driver [get_name [get_lib_cells -of_objects [get_cells -of_objects $pin]]]"
+foreach port {hl en} {
+    foreach pin [get_pins -of_objects [get_nets $port] -filter "direction == output"] {
+        puts "${port}_driver [get_name [get_lib_cells -of_objects [get_cells -of_objects $pin]]]"
+    }
 }

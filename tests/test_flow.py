@@ -30,6 +30,7 @@ def test_design_figures_of_a_known_report():
     assert figures["cells"] == 81
     assert figures["area_um2"] == pytest.approx(1030.99)
     assert figures["hl_driver"] == "sky130_fd_sc_hd__buf_2"
+    assert figures["en_driver"] == "sky130_fd_sc_hd__buf_2"
 
 
 def test_violated_slack_keeps_its_sign():
@@ -57,6 +58,7 @@ def test_section_without_paths_fails():
     ("cells 81", "cells 8l"),
     ("area_um2 1030.99", "area_um2 1030.99.1"),
     ("hl_driver sky130_fd_sc_hd__buf_2", "hl_driver"),
+    ("en_driver sky130_fd_sc_hd__buf_2", "en_driver"),
 ])
 def test_garbled_figure_fails(old, new):
     text = case("flow_timing_worst_last.txt")
@@ -70,7 +72,7 @@ def test_missing_report_fails(tmp_path):
         read_file(str(tmp_path / "timing_slow.txt"))
 
 
-# CELL ON HL
+# CELLS ON HL AND EN
 
 def both_corners(slow_text, fast_text=None):
     slow = read_timing(slow_text)
@@ -78,14 +80,30 @@ def both_corners(slow_text, fast_text=None):
     return {"slow": slow, "fast": fast}
 
 
-def test_buf_2_on_hl_passes():
+def test_buf_2_on_hl_and_en_passes():
     check_design(both_corners(case("flow_timing_worst_last.txt")))
 
 
-def test_other_cell_on_hl_fails():
-    text = case("flow_timing_worst_last.txt").replace("hl_driver sky130_fd_sc_hd__buf_2", "hl_driver sky130_fd_sc_hd__buf_4")
+@pytest.mark.parametrize("port", ["hl", "en"])
+def test_other_cell_on_an_output_fails(port):
+    old = f"{port}_driver sky130_fd_sc_hd__buf_2"
+    text = case("flow_timing_worst_last.txt").replace(old, f"{port}_driver sky130_fd_sc_hd__buf_4")
     with pytest.raises(ReportError):
         check_design(both_corners(text))
+
+
+@pytest.mark.parametrize("port", ["hl", "en"])
+def test_missing_driver_fails(port):
+    text = case("flow_timing_worst_last.txt").replace(f"{port}_driver sky130_fd_sc_hd__buf_2\n", "")
+    with pytest.raises(ReportError):
+        read_timing(text)
+
+
+def test_other_cell_on_en_at_one_corner_fails():
+    text = case("flow_timing_worst_last.txt")
+    other = text.replace("en_driver sky130_fd_sc_hd__buf_2", "en_driver sky130_fd_sc_hd__buf_4")
+    with pytest.raises(ReportError):
+        check_design(both_corners(text, other))
 
 
 def test_corners_of_different_netlists_fail():
