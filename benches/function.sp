@@ -11,10 +11,14 @@ vsrc emf 0 dc 0 sin(0 20m 2.44g 3u)
 rsrc emf rf 50
 
 * TIME STEP
-* This pulse drives nothing. Its edges are breakpoints every 5 ps once the tone
-* starts, which holds the step there while the 3 us before it stay coarse.
-vtick tick 0 pulse(0 1m 3u 1p 1p 8p 20p)
-rtick tick 0 1k
+* A 7.32 GHz sine on a capacitor that nothing else sees starts with the tone. Its truncation
+* error holds the step near 9 ps from then on, and the 3 us before stay coarse. Breakpoints
+* would not do: each one cuts the order to backward Euler, whose damping costs gain. trtol is
+* set to 1, the value that ngspice takes in the mode bench because of its XSPICE devices, so
+* that the same pace gives the same step in both.
+vpace pace 0 sin(0 1 {3 * 2.44g} 3u)
+.options trtol=1
+cpace pace 0 1p
 
 .control
 set num_threads=1
