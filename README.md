@@ -20,7 +20,9 @@ An integrator places `ilmatch_core` with its three coils and the control block `
 (`rtl/lna_ctrl.sv`) on the radio's 16 MHz clock and digital rail. The radio raises `hl_req`
 for HL and lowers it for HG at any time, and `lna_ctrl` drives `hl` through its output
 buffer. It holds HG through the bias start-up after reset, keeps HL until the request has been
-low for 1 us, and raises `ready` once the gain has settled.
+low for 1 us, and raises `ready` once the gain has settled. The radio lowers `rx_en` between
+receive slots, and `lna_ctrl` then lowers `en`, `hl` and `ready` together. After each rise of
+`en`, `hl` and `ready` wait 2 us for the amplifier to wake.
 
 ## Block diagram
 
@@ -64,9 +66,11 @@ low for 1 us, and raises `ready` once the gain has settled.
 |---|---|---|
 | clk | in | the radio's 16 MHz clock |
 | rst_n | in | reset, asserted low asynchronously, released through two flops |
+| rx_en | in | receive enable from the radio, asynchronous |
 | hl_req | in | HL request from the radio, asynchronous |
 | hl | out | to the core's hl pin |
-| ready | out | 1 once the gain has settled after reset or a change of hl |
+| en | out | to the core's en pin, 1 with the amplifier on |
+| ready | out | 1 once the gain has settled after reset, a wake or a change of hl |
 
 The datasheet, with the electrical table over the corners and the main curves, is
 [doc/datasheet.md](doc/datasheet.md).
@@ -106,10 +110,11 @@ of the extracted core at each corner. Worst means the worst of the five corners.
 
 The amplifier's benches drive hl from a source with the output resistance of a small logic
 gate and 100 ps edges. `lna_ctrl` is judged on its own: its self-checking testbench around a
-model of the amplifier's gain and its reset test in Icarus (`logic` bench: 71,797 checks, no
+model of the amplifier's gain and its reset test in Icarus (`logic` bench: 102,291 checks, no
 failure, no unknown output), and the stock OpenROAD flow on sky130hd (`flow` bench: setup
-slack 42.41 ns slow and 43.26 ns fast, hold slack 0.605 and 0.112 ns, no routing violation,
-81 cells). These figures are from `signoff sim signoff/ilmatch.toml logic` and `flow`. The
+slack 42.34 ns slow and 43.25 ns fast, hold slack 0.624 and 0.118 ns, no routing violation,
+106 cells, the same from run to run). These figures are from `signoff sim
+signoff/ilmatch.toml logic` and `flow`. The
 mode bench runs the whole circuit with `lna_ctrl` in Icarus (d_cosim), its hl through the
 PDK's buf_2 on the digital rail vdig, at every corner: HL gain 11.89 dB at worst (ss_cold),
 settling 0.086 dB at worst, and ready high only with the gain settled (mode_ready), from the

@@ -65,24 +65,32 @@ value 0.5 us after hl changes.
 
 ## Control block
 
-`lna_ctrl` (`rtl/lna_ctrl.sv`) drives hl from the radio. It runs on the radio's 16 MHz clock
-and the digital rail vdig (1.71 to 1.89 V, independent of vdd), and its output cell
-(`sky130_fd_sc_hd__buf_2`) drives the core's hl pin. The radio asks for HL by raising
-`hl_req` at any time, and reads `ready` before it trusts the gain.
+`lna_ctrl` (`rtl/lna_ctrl.sv`) drives hl and en from the radio. It runs on the radio's 16 MHz
+clock and the digital rail vdig (1.71 to 1.89 V, independent of vdd), and an output cell
+(`sky130_fd_sc_hd__buf_2`) drives each of the core's pins. The radio turns the amplifier on
+with `rx_en`, asks for HL by raising `hl_req` at any time, and reads `ready` before it trusts
+the gain.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | in | 16 MHz |
 | rst_n | in | reset, asserted low asynchronously, released through two flops |
+| rx_en | in | receive enable, asynchronous, synchronised by two flops |
 | hl_req | in | HL request, asynchronous, synchronised by two flops |
 | hl | out | to the core's hl pin, 1 in HL |
-| ready | out | 1 once the gain has settled after reset or after the last change of hl |
+| en | out | to the core's en pin, 1 with the amplifier on |
+| ready | out | 1 once the gain has settled after reset, a wake or the last change of hl |
 
 After reset hl and ready are 0, and hl stays 0 through the bias start-up. HL is entered on
 the synchronised request. It is left only after the request has been low for 16 consecutive
 cycles, and HG is then held for at least 8 cycles, so a request that toggles faster than every
 16 cycles keeps HL steady. A request shorter than a clock cycle may be lost. ready falls when
 hl changes and rises 12 cycles later, above the 0.5 us settling of the gain.
+
+en follows rx_en through two flops and is 0 in reset. When it falls, hl and ready fall with
+it at the same clock edge, and they stay 0 while en is 0. After each rise of en, hl and ready
+wait 32 cycles (2 us) for the amplifier to wake. After reset they also wait the 64 cycles of
+the start-up, and the later of the two holds.
 
 | Timing (inputs changed at mid-cycle) | Cycles | Time |
 |---|---|---|
@@ -92,9 +100,12 @@ hl changes and rises 12 cycles later, above the 0.5 us settling of the gain.
 | hl_req falling to hl falling (exit) | 17 to 18 | 1.09 us |
 | least time in HG after an exit (dwell) | 8 | 0.50 us |
 | a change of hl to ready rising | 12 | 0.75 us |
+| rx_en rising to en rising | 1 to 2 | 0.09 us |
+| en rising to the first possible rise of hl, or to ready (wake) | 32 | 2.00 us |
+| en falling to hl and ready falling | 0 | 0 |
 
 The timing is from the logic bench (`signoff sim signoff/ilmatch.toml logic --corner tt`,
-Icarus, RTL), which also checks 71,797 cycles against a reference of these rules with no
+Icarus, RTL), which also makes 102,291 checks against a reference of these rules with no
 failure, and whose reset test finds no unknown output.
 
 The block was taken through the stock OpenROAD flow on sky130hd and timed in OpenSTA on the
@@ -103,10 +114,10 @@ routed netlist with its parasitics and a 5 % derate (`signoff sim signoff/ilmatc
 
 | Figure | Slow (ss_n40C_1v60) | Fast (ff_n40C_1v95) |
 |---|---|---|
-| Setup slack at 16 MHz | 42.41 ns | 43.26 ns |
-| Hold slack | 0.605 ns | 0.112 ns |
+| Setup slack at 16 MHz | 42.34 ns | 43.25 ns |
+| Hold slack | 0.624 ns | 0.118 ns |
 
-It holds 81 cells in 1031 um² on a 50 x 50 um die, with no violation after detailed routing.
+It holds 106 cells in 1316 um² on a 50 x 50 um die, with no violation after detailed routing.
 
 ![Routed lna_ctrl](lna_ctrl.png)
 

@@ -701,28 +701,67 @@ corner).
 
 ## Control block
 
-`lna_ctrl` (`rtl/lna_ctrl.sv`) is 21 flops on the radio's 16 MHz clock. `rst_n` clears every
-flop at once and is released through two flops, `hl_req` passes two flops, and three counters
-hold the start-up, the exit and the settling. HL is entered on the synchronised request and
-left on the 16th consecutive low sample, and HG is then held for 8 cycles before a new entry.
+`lna_ctrl` (`rtl/lna_ctrl.sv`) is 28 flops on the radio's 16 MHz clock. `rst_n` clears every
+flop at once and is released through two flops, `hl_req` and `rx_en` pass two flops each, and
+counters hold the start-up, the wake, the exit and the settling. `en` is the synchronised
+`rx_en`. HL is entered on the synchronised request and left on the 16th consecutive low
+sample, and HG is then held for 8 cycles before a new entry.
+
+### Power-down
+
+The radio turns the amplifier off between receive slots with `rx_en`.
+
+| Port | Direction | Function |
+|---|---|---|
+| rx_en | in | receive enable, asynchronous, synchronised by two flops |
+| en | out | to the core, 1 with the amplifier on, 0 in reset |
+
+- While `en` is 0, `hl` and `ready` are 0. They are cleared at the edge that clears `en`,
+  whatever the exit count and the dwell, so the core never sees HL while it is off.
+- After each rise of `en`, `hl` and `ready` wait 32 cycles (2 us, the wake budget of the core).
+  After reset they also wait 64 cycles from its release, and the later of the two holds. With
+  `rx_en` high through reset the 64 cycles end last, so the timing after reset is as before.
+- The wake counter is cleared while `en` is 0, so every wake waits the whole 32 cycles, even
+  after an off time of one cycle.
+- While `en` is 1 the HL rules are unchanged.
 
 ### Logic bench
 
 The self-checking testbench (`benches/logic/lna_ctrl_tb.sv`) holds a gain model of the
 amplifier at tt (18.43 dB in HG and 12.46 dB in HL, the extracted ac figures) that moves to the
 new mode's gain with a time constant of 201 ns, so it is within 0.5 dB 0.5 us after a change.
-Its reference of the rules is written from edge time stamps, not from counters. It checks
-`hl` and `ready` every cycle, and the gain whenever `ready` is high. Inputs change in the
-clock's low phase, at least 6 ns from a rising edge, so the two-flop latency is exact. The
-directed cases (request high through reset and the hold, toggling every cycle and every 17
-cycles, one-cycle and sub-cycle pulses, reset in HL with the request high) are followed by
-24,000 random cycles with a fixed seed. The reset test (`benches/logic/lna_ctrl_reset_tb.sv`)
-samples both outputs every 62.5 ns from 1 ns, with the clock stopped and running, through a
-reset in the middle of HL.
+With `en` low the model sits at a nominal -20 dB. It wakes with a time constant of 461 ns,
+which leaves it exactly 0.5 dB short of HG 2 us after `en` rises, the edge of the wake budget,
+so a `ready` raised one cycle early fails the gain check. The reference of the rules is
+written from edge time stamps, not from counters. It checks `en`, `hl` and `ready` every
+cycle, and the gain whenever `ready` is high. Inputs change in the clock's low phase, at least
+6 ns from a rising edge, so the two-flop latency is exact.
 
-`signoff sim signoff/ilmatch.toml logic --corner tt` gives 71,797 checks, no failure and no
-unknown output. The one-sided dwell of R21 (`tests/faults/dwell_one_sided.patch`) gives
-19,713 failed checks in `signoff run signoff/ilmatch.toml --only faults`.
+The directed cases are:
+
+- `rx_en` and the request high through reset and the hold, and the request low through it
+- toggling every cycle and every 17 cycles, one-cycle and sub-cycle pulses
+- reset while on and in HL, with the request high
+- wakes with the request high and low, where `hl` and `ready` rise exactly 32 cycles after `en`
+- power-down in settled HL and during the exit count, where `hl` falls at the edge of `en`
+- power-down at nine points of the wake hold
+- off pulses of 1 to 11 cycles from HL, each followed by an entry 32 cycles after `en`
+- `rx_en` falling while the request toggles every cycle, at four phases
+- `rx_en` low through the reset release, raised before and after the reset hold would end
+
+They are followed by 24,000 random cycles with a fixed seed, in which the request changes
+every 1 to 78 cycles and `rx_en` stays high for 20 to 1,500 cycles and low for 1 to 102. The
+bench counts the events it must reach (entries, exits, the dwell, short lows, resets in HL,
+power-downs in HL, in the exit count and in the wake hold, entries exactly at the end of each
+hold), and fails if any count is zero. The reset test (`benches/logic/lna_ctrl_reset_tb.sv`)
+samples `en`, `hl` and `ready` every 62.5 ns from 1 ns, with the clock stopped and running,
+through a reset in the middle of HL, and with `rx_en` undriven in reset and low through the
+release.
+
+`signoff sim signoff/ilmatch.toml logic --corner tt` gives 102,291 checks, no failure and no
+unknown output. With the patches applied to a copy, the same command gives 17,416 failed
+checks for the one-sided dwell of R21 (`tests/faults/dwell_one_sided.patch`) and 3,332 for a
+wake hold that runs only once after reset (`tests/faults/wake_hold_once.patch`).
 
 Measured latencies, with inputs changed at mid-cycle (62.5 ns a cycle):
 
@@ -734,27 +773,42 @@ Measured latencies, with inputs changed at mid-cycle (62.5 ns a cycle):
 | `hl_req` falling to `hl` falling | 17.5 (17 to 18) | 1.09 us |
 | least time in HG after an exit | 8 | 0.50 us |
 | a change of `hl` to `ready` rising | 12 | 0.75 us |
+| `rst_n` released to `en` rising, `rx_en` high | 3.5 | 0.22 us |
+| `rx_en` rising to `en` rising | 1.5 (1 to 2) | 0.09 us |
+| `en` rising to the first possible rise of `hl`, or to `ready` | 32 | 2.00 us |
+| `en` falling to `hl` and `ready` falling | 0 | 0 |
 
 ### Flow
 
 `flow/run.sh` runs the stock OpenROAD flow on sky130hd with the slow (`ss_n40C_1v60`) and
-fast (`ff_n40C_1v95`) Liberty, a hold margin of 0.1 ns, a fixed seed and four cores. The SDC
-puts a 62.5 ns clock on `clk`, bounds `rst_n` and `hl_req` by one period into their first
-flops with no hold check, and loads `hl` with 10 fF (lna_mode's input inverter, 3.8 fF of gate
-charge at tt, and a short wire). The flow puts `sky130_fd_sc_hd__buf_2` on every port. The
-`flow` bench (`benches/flow_figures.py`) times the routed netlist with its parasitics in
-OpenSTA, one Liberty corner at a time, with a 5 % derate.
+fast (`ff_n40C_1v95`) Liberty, a hold margin of 0.1 ns, a fixed seed (`OR_SEED` 1) and two
+cores. The SDC puts a 62.5 ns clock on `clk`, bounds `rst_n`, `rx_en` and `hl_req` by one
+period into their first flops with no hold check, and loads `hl` and `en` with 10 fF each
+(lna_mode's input inverter, 3.8 fF of gate charge at tt, and a short wire). The flow puts
+`sky130_fd_sc_hd__buf_2` on every port, and the `flow` bench (`benches/flow_figures.py`)
+fails unless that cell drives both `hl` and `en`. It times the routed netlist with its
+parasitics in OpenSTA, one Liberty corner at a time, with a 5 % derate.
 
-`signoff sim signoff/ilmatch.toml flow --corner tt` (about 52 s):
+`signoff sim signoff/ilmatch.toml flow --corner tt` (66 s):
 
 | Figure | Slow | Fast |
 |---|---|---|
-| setup slack | 42.41 ns | 43.26 ns |
-| hold slack | 0.605 ns | 0.112 ns |
+| setup slack | 42.34 ns | 43.25 ns |
+| hold slack | 0.624 ns | 0.118 ns |
 
-Detailed routing leaves no violation. The block holds 81 cells (21 `dfrtp_1`, without taps
-and fill) in 1031 um² on a 50 x 50 um die. No KLayout DRC or LVS was run on the flow's GDS,
-and its one `conb_1` has no placement padding.
+Detailed routing leaves no violation. The block holds 106 cells (27 `dfrtp_1` and one
+`dfrtp_2`, without taps and fill) in 1316 um² on a 50 x 50 um die. No KLayout DRC or LVS was
+run on the flow's GDS, and its one `conb_1` has no placement padding.
+
+The flow gives the same result from run to run. Two runs of `flow/run.sh` from clean into two
+folders and the run of the `flow` bench above, in another folder, wrote identical
+`6_final.def` and `6_final.v`. The synthesised netlists differ only in the source paths of
+their attributes. The slack of 42.41 / 0.605 ns quoted before for the first flow and the
+42.42 / 0.598 ns of the clean-clone run came from two different RTL files, not from the flow.
+The flow had been run on the RTL whose hold and dwell lasted one cycle too long, and the
+clean clone had the corrected RTL. Run again on two cores, the first RTL gives 42.405 /
+0.605 ns and the corrected one 42.424 / 0.598 ns, the figures of the earlier runs on four
+cores, so the number of cores did not move them either.
 
 ### Failures met in the control block
 
@@ -817,6 +871,23 @@ in 78 to 94 s each, within 0.03 dB of the bench that drove hl from a source.
   of each change of hl and stayed low to the end of the window 0.5 us later, was over 0.9·vdig
   in the settled HL window and the end window, and settle_db was at most 0.5 dB.
 
+### Mode bench with power-down
+
+The wrapper now packs clk, rst_n, rx_en and hl_req into the input vector and hl, en and ready
+into the output vector. `rx_en` is held at vdig from the start and passes the same input
+bridge as the other inputs. `en` leaves through a second buf_2 on vdig onto the top-level node
+`en`, which the core's `en` pin joins by name once it has one. The edges of the run are
+computed in the deck from the clock period, the reset release, the request's times and the
+hold, wake and exit counts, and the bursts end at fixed offsets from the computed edges of
+hl. The row `mode_en` (`en_ok`) holds `en` low up to the release, to one rise before hl's, and
+over 0.9·vdig from then to the end of the run.
+
+`signoff sim signoff/ilmatch.toml mode --corner tt` (55 s, extracted core): HG 18.415 dB, HL
+12.453 dB, settle_db 0.006 dB, `en` 0.222 us after the release, hold 4.097 us, exit 1.097 us,
+ready_ok 1 and en_ok 1. With the reset hold set to 48 cycles in the RTL and in the deck alike
+(a copy, not committed), hl rose 1 us earlier, the bursts moved with it and every mode row
+was met (settle_db 0.017 dB).
+
 ### Failures met in the co-simulation
 
 - **Mode bench took five minutes a corner.** The old bench's step-marking pulses had 1 ps
@@ -845,5 +916,30 @@ in 78 to 94 s each, within 0.03 dB of the bench that drove hl from a source.
   mode bench with "the tone is not at full amplitude in every window" at every corner. The
   first two bursts now end 62.5 ns earlier. The bench finds hl's edges from the run and fails
   whenever a window has no full tone, so a change of the logic's timing cannot pass unseen.
-- **Function bench.** It still uses the 1 ps tick pulses (about 50 s at tt, extracted). It
-  was left as it is.
+- **Function bench.** It used the 1 ps tick pulses until the power-down work (see below).
+
+### Function bench paced by a sine
+
+The function bench now paces its tone with the mode bench's 7.32 GHz sine on a capacitor,
+started with the tone, in place of the 1 ps tick pulses. `signoff sim signoff/ilmatch.toml
+function --corner tt` reads 18.416 dB in 18 s, against 18.419 dB in 36 s with the ticks (the
+run with the ticks shared the machine with a flow run).
+
+### Failures met in the power-down of the control block
+
+- **Unknown en in the reset test.** With `rx_en` undriven through the release of reset, `en`
+  read X in 18 samples. The synchroniser passes an unknown input by design once reset is
+  released, so the test now drives `rx_en` low before the release and keeps it undriven only
+  in reset.
+- **Stale time stamp in a report.** The logic bench first printed "rx_en rise to en rise" as
+  1956.5 cycles, timed from a request's time stamp. It now takes the time of the `rx_en` edge.
+- **Fault patch off its context.** `dwell_one_sided.patch` no longer applied to the new RTL,
+  because its context lines had moved. It was made again from the same change, with its first
+  lines kept.
+- **Function bench high with the mode bench's pace.** The sine alone read 18.430 dB, 0.011 dB
+  above the ticks, because ngspice keeps trtol at 7 in a deck without XSPICE devices and the
+  step grows. At the mode bench's trtol of 1 it reads 18.416 dB. A pace of 6 and 12 times
+  2.44 GHz at trtol 1 gives 18.426 and 18.425 dB, so the mode bench's pace reads about 0.01 dB
+  under the converged gain, and the ticks 0.006 dB under it.
+- **Flow figures from two RTL files.** See the flow section above. The docs now quote the run
+  of the power-down RTL.
