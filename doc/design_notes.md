@@ -801,8 +801,8 @@ Detailed routing leaves no violation. The block holds 106 cells (27 `dfrtp_1` an
 run on the flow's GDS, and its one `conb_1` has no placement padding.
 
 The flow gives the same result from run to run. Two runs of `flow/run.sh` from clean into two
-folders and the run of the `flow` bench above, in another folder, wrote identical
-`6_final.def` and `6_final.v`. The synthesised netlists differ only in the source paths of
+folders, `make flow` and the run of the `flow` bench above, in another folder, wrote identical
+`6_final.def` and `6_final.v`, and parasitics that differ only in their date line. The synthesised netlists differ only in the source paths of
 their attributes. The slack of 42.41 / 0.605 ns quoted before for the first flow and the
 42.42 / 0.598 ns of the clean-clone run came from two different RTL files, not from the flow.
 The flow had been run on the RTL whose hold and dwell lasted one cycle too long, and the
