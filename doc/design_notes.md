@@ -922,8 +922,8 @@ was met (settle_db 0.017 dB).
 
 The function bench now paces its tone with the mode bench's 7.32 GHz sine on a capacitor,
 started with the tone, in place of the 1 ps tick pulses. `signoff sim signoff/ilmatch.toml
-function --corner tt` reads 18.416 dB in 18 s, against 18.419 dB in 36 s with the ticks (the
-run with the ticks shared the machine with a flow run).
+function --corner tt` reads 18.416 dB in 16 s, against 18.419 dB in 46 s with the ticks, one
+after the other on the same machine.
 
 ### Failures met in the power-down of the control block
 
