@@ -1,4 +1,4 @@
-xdut vcore 0 rfin src drn out hl ilmatch_core
+xdut vcore 0 rfin src drn out hl en ilmatch_core
 vcore vdd vcore 0
 xlg rf lg_end coil_lg
 xls src ls coil_ls

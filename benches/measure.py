@@ -23,7 +23,8 @@ SU_OFF = 0.2  # start-up gate at most this far up once the bias runs
 # Figures printed when the operating point is outside the guard
 FAILED = {"gain_db": -100.0, "s11_db": 100.0, "gm1_rs": 0.0, "nf_db": 100.0, "mu_min": 0.0,
           "power_mw": 100.0, "gain_hl_db": -100.0, "s11_hl_db": 100.0, "step_db": 100.0,
-          "nf_hl_db": 100.0, "mu_hl_min": 0.0, "power_hl_mw": 100.0, "settle_db": 100.0}
+          "nf_hl_db": 100.0, "mu_hl_min": 0.0, "power_hl_mw": 100.0, "settle_db": 100.0,
+          "gain_err_db": 100.0, "bias_pct": 100.0}
 
 # Columns of an operating-point table and of a transient's guard
 POINT_COLUMNS = ["i_m1", "i_core", "v_hl", "v_vdd", "v_gmd"]
@@ -42,6 +43,19 @@ READY_LOW = 0.1
 READY_HIGH = 0.9
 READY_GRACE = 5e-9
 SETTLE_MAX_DB = 0.5  # gain 0.5 us after a change against its settled value
+
+# Wake bench windows (benches/wake.sp places its bursts around them): ten cycles from WAKE_DELAY
+# after each rise of en, the last ten that end WAKE_LEAD before en falls, and the run's last ten.
+# The off current is the mean over the OFF_WINDOW that ends OFF_LEAD before each change of hl
+# while en is low.
+WAKE_PERIODS = 10
+WAKE_DELAY = 2e-6
+WAKE_LEAD = 10e-9
+OFF_WINDOW = 10e-6
+OFF_LEAD = 1e-6
+WAKE_COLUMNS = ["time", "vout", "vemf", "v_en", "v_vdig", "i_supply"]
+EN_HIGH = 0.9  # en as a fraction of its rail while the amplifier is judged
+EN_LOW = 0.1  # and while its off current is
 
 
 class TableError(Exception):
@@ -90,8 +104,9 @@ def guard_failures(point, mode="hg"):
 
     The currents must lie within 0.5 to 2 times the mode's design values. Where the table
     holds them, hl must sit at the mode's level and, in HG, MD's gate gmd below GMD_HG_MAX.
-    Transient tables are averaged, except gmd, whose highest value counts. hl is taken against
-    the digital rail vdig where the table holds it (the logic drives it), else against vdd.
+    Transient tables are averaged, except gmd, whose highest value counts. hl and en are taken
+    against the digital rail vdig where the table holds it (the logic drives them), else
+    against vdd, and en must be high.
     """
     failures = []
     for name, design in DESIGN_CURRENT[mode].items():
@@ -104,6 +119,10 @@ def guard_failures(point, mode="hg"):
         low, high = HL_LEVEL[mode]
         if not low <= level <= high:
             failures.append(f"{mode.upper()}: hl at {level:.2f} x {rail[2:]}")
+    if "v_en" in point and rail in point:
+        level = float(np.mean(point["v_en"]) / np.mean(point[rail]))
+        if level < EN_HIGH:
+            failures.append(f"{mode.upper()}: en at {level:.2f} x {rail[2:]}")
     if mode == "hg" and "v_gmd" in point:
         gmd = float(np.max(point["v_gmd"]))
         if gmd > GMD_HG_MAX:
@@ -425,9 +444,80 @@ def bench_startup(folder):
     return {"settle_pct": figure}, []
 
 
+def wake_windows(time, en, hl):
+    """Stops of the wake bench's tone windows and its two off windows, from en and hl.
+
+    en must rise, fall and rise again, and hl must rise and fall once while en is still low.
+    """
+    rises, falls = crossings(time, en)
+    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
+        raise ValueError("en does not rise, fall and rise again")
+    hl_rises, hl_falls = crossings(time, hl)
+    if (len(hl_rises) != 1 or len(hl_falls) != 1
+            or not time[0] + OFF_WINDOW <= hl_rises[0] - OFF_WINDOW
+            or not hl_rises[0] + OFF_WINDOW <= hl_falls[0] < rises[0]):
+        raise ValueError("hl does not rise and fall once, an off window apart, before en rises")
+
+    length = WAKE_PERIODS / F0
+    stops = {"early": rises[0] + WAKE_DELAY + length, "settled": falls[0] - WAKE_LEAD,
+             "early_short": rises[1] + WAKE_DELAY + length, "settled_short": time[-1]}
+    order = [rises[0]] + list(stops.values())[:2] + [rises[1]] + list(stops.values())[2:]
+    if min(np.diff(order)) < length:
+        raise ValueError("windows overlap or fall outside the record")
+    offs = {"hg": (hl_rises[0] - OFF_WINDOW, hl_rises[0] - OFF_LEAD),
+            "hl": (hl_falls[0] - OFF_WINDOW, hl_falls[0] - OFF_LEAD)}
+    return stops, offs
+
+
+def bench_wake(folder):
+    table = read_table(os.path.join(folder, "wake.txt"), WAKE_COLUMNS + POINT_COLUMNS)
+    time = table["time"]
+    if not np.all(table["v_vdig"] > 0):
+        raise ValueError("wake.txt: vdig is not up throughout the record")
+    en = table["v_en"] / table["v_vdig"]
+    hl = table["v_hl"] / table["v_vdig"]
+    stops, offs = wake_windows(time, en, hl)
+    length = WAKE_PERIODS / F0
+
+    def inside(stop):
+        return (time >= stop - length) & (time <= stop)
+
+    emfs = {window: window_amplitude(time, table["vemf"], stop, WAKE_PERIODS)
+            for window, stop in stops.items()}
+    if not min(emfs.values()) >= 0.99 * max(emfs.values()) > 0:
+        raise ValueError("wake.txt: the tone is not at full amplitude in every window")
+    gains, currents = {}, {}
+    for window, stop in stops.items():
+        out = window_amplitude(time, table["vout"], stop, WAKE_PERIODS)
+        gains[window] = transducer_gain_db(out, emfs[window])
+        currents[window] = mean_over_time(time[inside(stop)], table["i_m1"][inside(stop)])
+
+    settled = inside(stops["settled"]) | inside(stops["settled_short"])
+    failures = guard_failures({name: table[name][settled]
+                               for name in POINT_COLUMNS + ["v_en", "v_vdig"]})
+    if failures:
+        figures = failed("gain_err_db", "bias_pct")
+    else:
+        wakes = (("early", "settled"), ("early_short", "settled_short"))
+        figures = {"gain_err_db": max(abs(gains[early] - gains[final]) for early, final in wakes),
+                   "bias_pct": 100 * max(abs(currents[early] / currents[final] - 1)
+                                         for early, final in wakes)}
+
+    for mode, (start, stop) in offs.items():
+        span = (time >= start) & (time <= stop)
+        if np.count_nonzero(span) < 2:
+            raise ValueError(f"wake.txt: fewer than two points in the off window with hl {mode}")
+        low, high = HL_LEVEL[mode]
+        if np.max(en[span]) > EN_LOW or not low <= float(np.mean(hl[span])) <= high:
+            raise ValueError(f"wake.txt: en is not low, or hl not at its level, off in {mode.upper()}")
+        figures[f"off_{mode}_ua"] = 1e6 * mean_over_time(time[span], table["i_supply"][span])
+    figures["off_current_ua"] = max(figures["off_hg_ua"], figures["off_hl_ua"])
+    return figures, failures
+
+
 BENCHES = {"function": bench_function, "ac": bench_ac, "noise": bench_noise,
            "stability": bench_stability, "power": bench_power, "startup": bench_startup,
-           "mode": bench_mode}
+           "mode": bench_mode, "wake": bench_wake}
 
 
 def main(argv):

@@ -102,7 +102,7 @@ BLOCKS = """ilmatch model bench, block characterisation{title}
 .include {netlist}
 
 vsup vdd 0 {{vdd}}
-xdut vdd 0 rfin src drn out hl g ilmatch_core
+xdut vdd 0 rfin src drn out hl vdd g ilmatch_core
 vhl hl 0 {level}
 {probes}
 cload out 0 150f
@@ -204,9 +204,9 @@ wrdata {run}.txt vout"""
 
 def expose_gate(text):
     """The netlist with ilmatch_core's gate net g added to its ports."""
-    pattern = re.compile(r"(?im)^(\.subckt\s+ilmatch_core\s+vdd\s+vss\s+rfin\s+src\s+drn\s+out\s+hl)\s*$")
+    pattern = re.compile(r"(?im)^(\.subckt\s+ilmatch_core\s+vdd\s+vss\s+rfin\s+src\s+drn\s+out\s+hl\s+en)\s*$")
     if len(pattern.findall(text)) != 1:
-        raise NetlistError("the netlist does not define ilmatch_core vdd vss rfin src drn out hl once")
+        raise NetlistError("the netlist does not define ilmatch_core vdd vss rfin src drn out hl en once")
     return pattern.sub(r"\1 g", text)
 
 

@@ -135,7 +135,7 @@ T {MSU: kicks vgp low while su is high} -420 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -440 0 0 {name=MSP L=10 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -380 -440 0 1 {name=bMSP lab=vdd}
 N -380 -470 -380 -520 {}
-C {devices/lab_pin.sym} -420 -440 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} -420 -440 0 0 {name=l11 lab=en_n}
 N -380 -410 -380 -280 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -250 0 0 {name=MSD L=1 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -380 -250 0 1 {name=bMSD lab=vss}
@@ -180,3 +180,37 @@ N 2020 -190 2120 -190 {}
 N 2120 -130 2220 -130 {}
 N 2220 -190 2300 -190 {}
 N 2300 -190 2300 0 {}
+C {devices/iopin.sym} -700 -450 0 0 {name=p6 lab=en}
+C {devices/iopin.sym} -700 -420 0 0 {name=p7 lab=en_n}
+T {POWER-DOWN} 2800 -640 0 0 0.2 0.2 {}
+T {en low: vgp to vdd, vgn and vbn to vss, su held low so MSU cannot kick against them} 2800 -610 0 0 0.2 0.2 {}
+T {MSP's gate on en_n: off with the bias, on again as en rises, so su climbs and kicks the core once} 2800 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -440 0 0 {name=MEGP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 -440 0 1 {name=bMEGP lab=vdd}
+N 2820 -470 2820 -520 {}
+C {devices/lab_pin.sym} 2780 -440 0 0 {name=l16 lab=en}
+N 2820 -410 2820 -380 {}
+C {devices/lab_pin.sym} 2820 -380 0 1 {name=l17 lab=vgp}
+T {MEGP W 1: pulls vgp up against the four MB2 units (about 50 uA) as en falls, under 2 fF on vgp} 2900 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -250 0 0 {name=MEGN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 -250 0 1 {name=bMEGN lab=vss}
+C {devices/lab_pin.sym} 2780 -250 0 0 {name=l18 lab=en_n}
+N 2820 -280 2820 -320 {}
+C {devices/lab_pin.sym} 2820 -320 0 1 {name=l19 lab=vgn}
+N 2820 -220 2820 0 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -250 0 0 {name=MEBN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3120 -250 0 1 {name=bMEBN lab=vss}
+C {devices/lab_pin.sym} 3080 -250 0 0 {name=l20 lab=en_n}
+N 3120 -280 3120 -320 {}
+C {devices/lab_pin.sym} 3120 -320 0 1 {name=l21 lab=vbn}
+N 3120 -220 3120 0 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -250 0 0 {name=MESU L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3420 -250 0 1 {name=bMESU lab=vss}
+C {devices/lab_pin.sym} 3380 -250 0 0 {name=l22 lab=en_n}
+N 3420 -280 3420 -320 {}
+C {devices/lab_pin.sym} 3420 -320 0 1 {name=l23 lab=su}
+N 3420 -220 3420 0 {}
+T {MEGN, MEBN W 1: each sinks a mirror output (about 50 and 140 uA) as en falls, under 2 fF on vbn} 2800 -130 0 0 0.2 0.2 {}
+T {MESU W 0.42: holds su against MSP's leakage only} 2800 -105 0 0 0.2 0.2 {}
+N 2440 -520 2820 -520 {}
+N 2440 0 3420 0 {}

@@ -40,3 +40,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 100 0 0 {name=Cbsk model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1300 70 0 0 {name=l16 lab=vbsk}
 C {devices/lab_pin.sym} 1300 130 0 0 {name=l17 lab=vss}
 T {Cbsk 2.5 pF, 7 x the gates on vbsk: holds vbsk against the charge MSK2 takes when vbst switches} 1400 60 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -200 -20 0 0 {name=p7 lab=en_n}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MEBK L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 880 100 0 0 {name=l18 lab=en_n}
+C {devices/lab_pin.sym} 920 70 0 1 {name=l19 lab=vbsk}
+C {devices/lab_pin.sym} 920 100 0 1 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 920 130 0 1 {name=l21 lab=vss}
+T {MEBK W 1: vbsk to vss while en is low, so MSK and MSK2 leak only; under 2 fF on vbsk} 860 170 0 0 0.2 0.2 {}

@@ -62,3 +62,20 @@ T {MNS W 1: holds gmd at vss in HG} 540 190 0 0 0.2 0.2 {}
 T {Cgmd 1.0 pF: MD's gate at RF ground in HL whatever MPS's resistance.} 540 220 0 0 0.2 0.2 {}
 T {Its size trims the step with MD's fingers. A larger one slows the entry} 540 240 0 0 0.2 0.2 {}
 T {into HL because the vcas leg must charge it} 540 260 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -200 -20 0 0 {name=p7 lab=en}
+C {devices/iopin.sym} -200 10 0 0 {name=p8 lab=en_n}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPE L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MNE L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} 20 500 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 20 530 0 1 {name=l24 lab=vss}
+N -20 400 -20 500 {lab=en}
+N -60 450 -20 450 {lab=en}
+C {devices/lab_pin.sym} -60 450 0 0 {name=l25 lab=en}
+N 20 430 20 470 {lab=en_n}
+N 20 450 80 450 {lab=en_n}
+C {devices/lab_pin.sym} 80 450 0 1 {name=l26 lab=en_n}
+T {ENABLE INVERTER} -60 300 0 0 0.2 0.2 {}
+T {MPE, MNE: en_n from en, on vdd, sized as hl's.} -60 590 0 0 0.2 0.2 {}
+T {en_n drives the pull-downs on vgn, vbn, su and vbsk and MSP's 4 um2 gate, about 50 fF} -60 610 0 0 0.2 0.2 {}

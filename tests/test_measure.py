@@ -213,6 +213,24 @@ def test_guard_without_mode_columns_checks_the_currents_alone():
     assert measure.guard_failures(point) == []
 
 
+def test_guard_fails_every_figure_of_an_amplifier_left_off(tmp_path):
+    folder = both_modes(tmp_path, hg="op_off.txt", hl="op_hl_off.txt", ac="ac_worst_low.txt",
+                        gm="gm_known.txt", noise="noise_around_f0.txt")
+    figures, failures = measure.bench_ac(folder)
+    assert len(failures) == 4
+    assert figures["gain_db"] < -90 and figures["gain_hl_db"] < -90 and figures["gm1_rs"] == 0.0
+    figures, failures = measure.bench_noise(folder)
+    assert len(failures) == 4 and figures["nf_db"] > 90 and figures["nf_hl_db"] > 90
+
+
+def test_guard_fails_en_low_whatever_the_currents():
+    point = {"i_m1": np.array([2.2e-3]), "i_core": np.array([1.6e-3]),
+             "v_en": np.array([0.1]), "v_vdd": np.array([1.8])}
+    assert measure.guard_failures(point) == ["HG: en at 0.06 x vdd"]
+    point["v_en"] = np.array([1.8])
+    assert measure.guard_failures(point) == []
+
+
 # GAIN STEP
 
 @pytest.mark.parametrize("case, step", [("ac_hl_lower.txt", 20 * math.log10(2)),
@@ -470,6 +488,114 @@ def test_mode_command_prints_ready_ok(tmp_path):
     result = run_command(mode_record(tmp_path / "mode.txt"), "mode")
     assert result.returncode == 0
     assert "ready_ok = 1" in result.stdout.split("\n")
+
+
+# WAKE BENCH
+
+WAKE_RISE, WAKE_FALL, WAKE_AGAIN, WAKE_END = 51e-6, 60e-6, 61e-6, 70e-6  # as benches/wake.sp
+HL_RISE, HL_FALL = 26e-6, 50e-6
+WAKE_LENGTH = 10 / measure.F0
+
+
+def wake_stops(rise=WAKE_RISE, fall=WAKE_FALL, again=WAKE_AGAIN):
+    return [rise + 2e-6 + WAKE_LENGTH, fall - 10e-9, again + 2e-6 + WAKE_LENGTH, WAKE_END]
+
+
+def wake_record(path, gains=(18.2, 18.5, 18.4, 18.5), currents=(2.1e-3, 2.2e-3, 2.2e-3, 2.2e-3),
+                off=(0.3e-6, 0.5e-6), again=WAKE_AGAIN, drop=None):
+    """Write a wake table with the given gains (dB) and M1 currents in window order (early,
+    settled, early after the short off time, settled), and the off currents with hl at 0 and 1.
+    """
+    stops = wake_stops(again=again)
+    burst = 75 / measure.F0
+    bursts = [stop + 5e-9 for stop in stops[:3]] + [WAKE_END]
+    edges = [WAKE_RISE, WAKE_FALL, again, HL_RISE, HL_FALL]
+    time = [np.arange(0, WAKE_END, 50e-9), [WAKE_END], edges, [edge + 1e-9 for edge in edges]]
+    time += [np.linspace(stop - burst, stop, 6000) for stop in bursts]
+    time = np.unique(np.concatenate(time))
+    time = time[time <= WAKE_END]
+    omega = 2 * math.pi * measure.F0
+
+    on = step(time, WAKE_RISE, 1.0) - step(time, WAKE_FALL, 1.0) + step(time, again, 1.0)
+    emf = np.zeros_like(time)
+    out = np.full_like(time, 0.96)
+    current = np.where(on > 0.5, 2.2e-3, 1e-9)
+    for stop, gain, level in zip(bursts, gains, currents):
+        inside = (time >= stop - burst) & (time <= stop)
+        emf[inside] = 0.02 * np.sin(omega * time[inside])
+        out[inside] += 0.01 * 10 ** (gain / 20) * np.sin(omega * time[inside] + 0.7)
+        current[inside] = level
+    supply = np.where(time < HL_RISE, off[0], off[1])
+    supply = np.where(on > 0.5, 4e-3, supply)
+
+    columns = {"time": time, "vout": out, "vemf": emf, "v_en": 1.8 * on,
+               "v_vdig": np.full_like(time, 1.8), "i_supply": supply, "i_m1": current,
+               "i_core": np.where(on > 0.5, 1.6e-3, 1e-9),
+               "v_hl": step(time, HL_RISE, 1.8) - step(time, HL_FALL, 1.8),
+               "v_vdd": np.full_like(time, 1.8), "v_gmd": np.full_like(time, 1e-3)}
+    columns.pop(drop, None)
+    np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns),
+               comments=" ")
+    return str(path.parent)
+
+
+def test_wake_figures_of_a_known_record(tmp_path):
+    figures, failures = measure.bench_wake(wake_record(tmp_path / "wake.txt"))
+    assert failures == []
+    assert figures["gain_err_db"] == pytest.approx(0.3, abs=0.01)
+    assert figures["bias_pct"] == pytest.approx(100 / 22, rel=1e-3)
+    assert figures["off_hg_ua"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["off_current_ua"] == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("gains, currents, off, expected", [
+    ((18.45, 18.5, 18.1, 18.5), (2.2e-3, 2.2e-3, 2.3e-3, 2.2e-3), (0.7e-6, 0.2e-6), (0.4, 0.7)),
+    ((18.1, 18.5, 18.45, 18.5), (2.3e-3, 2.2e-3, 2.2e-3, 2.2e-3), (0.2e-6, 0.7e-6), (0.4, 0.7))])
+def test_wake_takes_the_worse_wake_and_the_larger_off_current(tmp_path, gains, currents, off,
+                                                              expected):
+    folder = wake_record(tmp_path / "wake.txt", gains=gains, currents=currents, off=off)
+    figures, failures = measure.bench_wake(folder)
+    assert failures == []
+    assert figures["gain_err_db"] == pytest.approx(expected[0], abs=0.01)
+    assert figures["bias_pct"] == pytest.approx(100 / 22, rel=1e-3)
+    assert figures["off_current_ua"] == pytest.approx(expected[1], rel=1e-6)
+
+
+def test_wake_of_an_amplifier_that_never_starts_fails(tmp_path):
+    folder = wake_record(tmp_path / "wake.txt", currents=(1e-9, 1e-9, 1e-9, 1e-9))
+    figures, failures = measure.bench_wake(folder)
+    assert failures
+    assert figures["gain_err_db"] == 100.0 and figures["bias_pct"] == 100.0
+
+
+def test_wake_en_that_never_rises_again_is_an_error(tmp_path):
+    folder = wake_record(tmp_path / "wake.txt", again=80e-6)
+    with pytest.raises(ValueError):
+        measure.bench_wake(folder)
+
+
+@pytest.mark.parametrize("column", ["v_en", "i_supply", "i_m1"])
+def test_wake_missing_column_is_an_error(tmp_path, column):
+    folder = wake_record(tmp_path / "wake.txt", drop=column)
+    with pytest.raises(measure.TableError):
+        measure.bench_wake(folder)
+    result = run_command(folder, "wake")
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_wake_garbled_or_missing_table_is_an_error(tmp_path):
+    with pytest.raises(measure.TableError):
+        measure.bench_wake(str(tmp_path))
+    folder = bench_folder(tmp_path, wake="mode_garbled.txt")
+    with pytest.raises(measure.TableError):
+        measure.bench_wake(folder)
+
+
+def test_wake_command_prints_its_figures(tmp_path):
+    result = run_command(wake_record(tmp_path / "wake.txt"), "wake")
+    assert result.returncode == 0
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert {"gain_err_db", "bias_pct", "off_current_ua"} <= set(names)
 
 
 # START-UP

@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import model  # noqa: E402
 from measure import TableError  # noqa: E402
 
-CORE_PORTS = ".subckt ilmatch_core vdd vss rfin src drn out hl"
+CORE_PORTS = ".subckt ilmatch_core vdd vss rfin src drn out hl en"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po"
@@ -103,7 +103,7 @@ XR2 mid b bulk sky130_fd_pr__res_high_po W=1.41 L=5
 .subckt LNA_LOAD top bottom sub
 XP top bottom sub PAIR
 .ends
-.subckt ilmatch_core vdd vss rfin src drn out hl
+.subckt ilmatch_core vdd vss rfin src drn out hl en
 xload drn vdd vss lna_load
 .ends
 """

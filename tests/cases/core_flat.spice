@@ -1,5 +1,5 @@
 * ilmatch_core, extracted by Magic
-.subckt ilmatch_core vdd vss rfin src drn out hl
+.subckt ilmatch_core vdd vss rfin src drn out hl en
 X0 xinput_mid g src vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X1 src g xinput_mid vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X2 xinput_mid vcas drn vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
