@@ -442,6 +442,83 @@ set mkr_gate [gate_bar MKR top 0.4 "" "" 0]
 rect metal1 [expr {[strip MKR 0] - 0.115}] [expr {[geometry MKR top] - 0.2}] \
     [expr {[strip MKR 0] + 0.6}] [lindex $mkr_gate 1]
 
+# POWER-DOWN
+# A row of nfets under the mirror, each with its gate column up to en_n in metal3: the
+# pull-downs on vbn, su, vgn and vbsk, and en's inverter MNE. The inverter's pfet MPE and MEGP
+# (vgp to vdd) sit over them in a well of their own, their gates joined in metal1 as en.
+set pd_y -12.0
+set pd_nfet_y [expr {$pd_y + 0.9}]
+set pd_pfet_y [expr {$pd_y + 8.3}]
+set en_band [list [expr {$pd_y + 4.2}] [expr {$pd_y + 4.9}]]
+set en_n_band [list [expr {$pd_y + 5.3}] [expr {$pd_y + 5.8}]]
+foreach {nfet width x} {MEBN 1 6.0 MESU 0.42 11.5 MEGN 1 17.5 MNE 1 24.0 MEBK 1 33.0} {
+    device sky130_fd_pr__nfet_01v8 $nfet $x $pd_nfet_y w $width l 0.15 nf 1 botc 0
+    set gate_n [gate_bar $nfet top 0.5 [expr {$x - 1.2}] "" 0]
+    set pd_gate($nfet) $gate_n
+    set pd_column($nfet) [expr {$x - 1.0}]
+    stack 1 2 [expr {$x - 1.05}] [lindex $gate_n 0] [expr {$x - 0.55}] [lindex $gate_n 1]
+    set bottom [geometry $nfet bottom]
+    set pd_pad($nfet) [list [expr {$bottom + 0.1}] [expr {$bottom + 0.9}]]
+    if {$width < 1} {
+        bar $nfet 1 [expr {$bottom + 0.08}] [expr {$bottom + 0.34}]
+        set pd_pad($nfet) [list [expr {$bottom - 0.46}] [expr {$bottom + 0.34}]]
+    } else {
+        bar $nfet 1 {*}$pd_pad($nfet)
+    }
+    set strip_x [strip $nfet 0]
+    rect metal1 [expr {$strip_x - 0.115}] $pd_y [expr {$strip_x + 0.115}] $bottom
+    if {$nfet eq "MNE"} continue
+    rect metal2 [expr {$x - 1.0}] [lindex $gate_n 0] [expr {$x - 0.6}] [lindex $en_n_band 1]
+    stack 2 3 [expr {$x - 1.15}] [lindex $en_n_band 0] [expr {$x - 0.45}] [lindex $en_n_band 1]
+
+    # drain pad beside the device, for its feed from above
+    set pad_x [expr {$x + 1.05}]
+    set pd_feed($nfet) $pad_x
+    rect metal2 [expr {[strip $nfet 1] - 0.2}] [lindex $pd_pad($nfet) 0] [expr {$pad_x + 0.7}] \
+        [expr {$width < 1 ? $bottom + 0.34 : [lindex $pd_pad($nfet) 1]}]
+    stack 2 4 $pad_x [lindex $pd_pad($nfet) 0] [expr {$pad_x + 0.7}] [lindex $pd_pad($nfet) 1]
+}
+set pd_gate_top [lindex $gate_n 1]
+
+foreach {pfet width x} {MPE 2 24.0 MEGP 1 28.0} {
+    device sky130_fd_pr__pfet_01v8 $pfet [expr {$x - 0.18}] $pd_pfet_y w $width l 0.15 nf 1 topc 0
+    set gate_p [gate_bar $pfet bottom 0.5 [expr {$x - 1.2}] "" 0]
+    set bottom [geometry $pfet bottom]
+    set pd_pad($pfet) [expr {$width < 2 ? [list [expr {$bottom + 0.1}] [expr {$bottom + 0.9}]] \
+        : [list [expr {$bottom + 0.6}] [expr {$bottom + 1.4}]]}]
+    bar $pfet 1 {*}$pd_pad($pfet)
+}
+rect metal1 [expr {[strip MPE 1] - 0.15}] [lindex $gate_p 0] [expr {28.0 - 1.2}] [lindex $gate_p 1]
+
+# en's inverter: input column from MNE's gate to MPE's, output from MNE's drain to MPE's and
+# onto the en_n track
+set x 24.0
+stack 1 2 [expr {$x - 1.05}] [lindex $gate_p 0] [expr {$x - 0.55}] [lindex $gate_p 1]
+rect metal2 [expr {$x - 1.0}] [lindex $pd_gate(MNE) 0] [expr {$x - 0.6}] [lindex $gate_p 1]
+stack 2 4 [expr {$x - 1.15}] [lindex $en_band 0] [expr {$x - 0.45}] [lindex $en_band 1]
+set strip_x [strip MNE 1]
+rect metal2 [expr {$strip_x - 0.2}] [lindex $pd_pad(MNE) 0] [expr {$strip_x + 0.2}] [lindex $pd_pad(MPE) 1]
+stack 2 3 [expr {$strip_x - 0.35}] [lindex $en_n_band 0] [expr {$strip_x + 0.35}] [lindex $en_n_band 1]
+rect metal3 [expr {$pd_column(MEBN) - 0.15}] [lindex $en_n_band 0] [expr {$pd_column(MEBK) + 0.55}] [lindex $en_n_band 1]
+
+# MEGP's drain pad, for vgp from above
+set pd_feed(MEGP) [expr {28.0 + 1.05}]
+rect metal2 [expr {[strip MEGP 1] - 0.2}] [lindex $pd_pad(MEGP) 0] [expr {$pd_feed(MEGP) + 0.7}] [lindex $pd_pad(MEGP) 1]
+landing $pd_feed(MEGP) $pd_pad(MEGP) 2 3
+
+# rings: vss under the nfets, vdd round the pfets, their sources straight to them
+set pd_nfet_ring [list 4.2 $pd_y [expr {[right MEBK] + 1.2}] [expr {$pd_gate_top + 0.7}]]
+set pd_vdd_ring [list 22.2 [expr {[lindex $gate_p 0] - 0.7}] [expr {[right MEGP] + 1.2}] \
+    [expr {[lindex [geometry MPE box] 3] + 0.7}]]
+ring psd {*}$pd_nfet_ring
+ring nsd {*}$pd_vdd_ring
+lassign $pd_vdd_ring x1 y1 x2 y2
+rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+foreach name {MPE MEGP} {
+    set strip_x [strip $name 0]
+    rect metal1 [expr {$strip_x - 0.115}] [geometry $name top] [expr {$strip_x + 0.115}] $y2
+}
+
 # PASSIVES
 # Stubs of ilmatch_passives, whose origin is placed at (passive_x, passive_y), in um
 #   net   layer  x0      y0     x1      y1
@@ -810,7 +887,7 @@ landing $ns_x $track(ns_up) 3 4
 vertical $ns_x [lindex $track(ns_up) 0] [lindex $channel(ns) 1]
 landing $ns_x $channel(ns) 3 4
 
-# Start-up: su from MSP's drain to MSD's drain and MSU's gate, MSP's gate to vss
+# Start-up: su from MSP's drain to MSD's drain and MSU's gate, MSP's gate down to en_n
 set su_band [list [expr {[lindex $mirror_ring 3] + 0.9}] [expr {[lindex $mirror_ring 3] + 1.5}]]
 lassign [bar MSP 1 {*}$msp_band] - msp_drain
 rect metal2 [expr {$msp_drain - 0.4}] [lindex $msp_band 0] $msp_drain [lindex $su_band 1]
@@ -823,10 +900,8 @@ vertical $x [lindex $su_band 0] [lindex $msu_gate 1]
 stack 1 3 [expr {[strip MSU 1] - 0.9}] [lindex $msu_gate 0] [expr {[strip MSU 1] - 0.3}] [lindex $msu_gate 1]
 rect metal3 [expr {[strip MSU 1] - 0.95}] [lindex $msu_gate 0] [expr {$x + 0.7}] [lindex $msu_gate 1]
 set x [expr {[strip MSP 0] + 0.3}]
-set y [lindex $core_ring 1]
 stack 1 3 $x [lindex $msp_gate 0] [expr {$x + 0.7}] [lindex $msp_gate 1]
-vertical $x [lindex $msp_gate 0] [expr {$y + 0.2}]
-stack 1 3 $x [expr {$y - 0.2}] [expr {$x + 0.7}] [expr {$y + 0.2}]
+vertical $x [lindex $en_n_band 0] [lindex $msp_gate 1]
 
 # vbsk: MPK's drain to MKR and to MSK's gate
 set mkr_x [expr {[strip MKR 0] + 0.05}]
@@ -938,6 +1013,49 @@ stack 3 4 $vss_right $turn [expr {$vss_right + 0.8}] [expr {$turn + 1.0}]
 rect metal4 $vss_right $turn [expr {$vss_right + 0.8}] [expr {$passive_y + 26.8}]
 rect metal4 144.26 [expr {$passive_y + 26.0}] [expr {$vss_right + 0.8}] [expr {$passive_y + 26.8}]
 
+# Power-down feeds: vbn, su, vgn and vbsk down to their pull-downs in metal4, vgp to MEGP in
+# metal3, the well's ring to the mirror's, and the nfets' ring to the vss spine
+set x [expr {$mr_x1 - 1.15}]
+vertical $x 0.2 [lindex $drain_band(MPR1) 0]
+stack 3 4 $x 0.2 [expr {$x + 0.7}] 0.9
+rect metal4 $x 0.2 [expr {$pd_feed(MEBN) + 0.7}] 0.9
+rect metal4 $pd_feed(MEBN) [lindex $pd_pad(MEBN) 0] [expr {$pd_feed(MEBN) + 0.7}] 0.9
+
+set x [expr {[strip MSD 0] - 0.35}]
+stack 3 4 $x [lindex $su_band 0] [expr {$x + 0.7}] [lindex $su_band 1]
+set vgn_x [expr {$core_x1 - 1.15}]
+stack 3 4 $vgn_x [expr {[lindex $core_gate_bottom 0] + 0.1}] [expr {$vgn_x + 0.7}] [expr {[lindex $core_gate_bottom 1] - 0.1}]
+foreach {x y2 name} [list $x [lindex $su_band 1] MESU $vgn_x [lindex $core_gate_bottom 1] MEGN] {
+    set pad_x $pd_feed($name)
+    rect metal4 $x -1.2 [expr {$x + 0.7}] $y2
+    rect metal4 $x -1.2 [expr {$pad_x + 0.7}] -0.5
+    rect metal4 $pad_x [lindex $pd_pad($name) 0] [expr {$pad_x + 0.7}] -0.5
+}
+
+set pad_x $pd_feed(MEBK)
+rect metal4 $pad_x [lindex $pd_pad(MEBK) 0] [expr {$pad_x + 0.7}] -0.9
+rect metal4 $pad_x -1.6 [expr {$mpk_x + 0.7}] -0.9
+
+set x [expr {$mirror_x - 1.55}]
+set pad_x $pd_feed(MEGP)
+vertical $x -1.0 [lindex $gate_bottom(MPR1) 1]
+rect metal3 $x -1.0 [expr {$pad_x + 0.7}] -0.3
+vertical $pad_x [lindex $pd_pad(MEGP) 0] -0.3
+
+lassign $pd_vdd_ring - - - y
+rect metal1 26.0 $y 26.4 [lindex $mirror_ring 1]
+
+lassign $pd_nfet_ring x y
+rect metal1 $vss_x [expr {$y + 1.4}] $x [expr {$y + 1.8}]
+stack 1 3 $vss_x [expr {$y + 1.4}] [expr {$vss_x + 0.7}] [expr {$y + 1.8}]
+vertical $vss_x [expr {$y + 1.4}] [expr {[lindex $core_ring 3] + 0.2}]
+
+# en from the right edge to the inverter's input column
+set en_band_top {1.5 2.0}
+set x [expr {$pd_column(MNE) - 0.15}]
+rect metal4 $x [lindex $en_band 0] [expr {$x + 0.7}] [lindex $en_band_top 1]
+rect metal4 $x [lindex $en_band_top 0] $edge [lindex $en_band_top 1]
+
 # PASSIVE STUBS
 # drn, ns, vdd, ncas, vcas and vcasd have met1 or met2 stubs on the bottom edge, reached in
 # metal3 from their tracks.
@@ -982,7 +1100,8 @@ foreach {name x1 y1 x2 y2} [list \
         src 0 [lindex $track(src) 0] 1 [lindex $track(src) 1] \
         drn [expr {$edge - 1}] [lindex $track(drn) 0] $edge [lindex $track(drn) 1] \
         out [expr {$edge - 1}] [lindex $track(out) 0] $edge [lindex $track(out) 1] \
-        hl [expr {$edge - 1}] [lindex $hl_band 0] $edge [lindex $hl_band 1]] {
+        hl [expr {$edge - 1}] [lindex $hl_band 0] $edge [lindex $hl_band 1] \
+        en [expr {$edge - 1}] [lindex $en_band_top 0] $edge [lindex $en_band_top 1]] {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c metal4
 }
