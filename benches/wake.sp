@@ -69,7 +69,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(emf) v(en) v(hl) v(vdd) v(vdig) v(xdut.gmd) vls#branch vcore#branch vsup#branch
-tran 5n 70u
+tran 5n 70u 0 20n
 let vout = v(out)
 let vemf = v(emf)
 let v_en = v(en)

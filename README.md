@@ -8,7 +8,8 @@ core runs at the gm/Id of M1's replica, so the constant gm·RS that the loop set
 The tank resistor RQ is built of the same res_high_po unit as the bias resistor RS, so gm1·Rp
 tracks RQ/RS. The gate, source and load coils are lumped models with Q = 10 outside the core,
 and a source follower drives the mixer's 150 fF input. The supply is 1.71 to 1.89 V, from -40
-to 85 C, on 1.8 V devices only. The amplifier is on whenever the supply is up.
+to 85 C, on 1.8 V devices only. The amplifier is on while its pin `en` is high, and draws
+only leakage while it is low.
 
 It has two modes, chosen by the pin `hl`, driven at the levels of the digital rail. High gain (HG, hl = 0)
 is the mode in which every row of the specification is judged. High linearity (HL, hl = 1) is
@@ -43,8 +44,8 @@ low for 1 us, and raises `ready` once the gain has settled.
 | `lna_bias` | constant-gm core MB1 and 4 x MB2 (W 35 L 2) with RS, PMOS mirror, replica MR (1/16 of M1) under its cascode finger MRC, vcas leg (one M2 finger over 10 resistor units), sink reference MKR, start-up branch | vbn vcas vbsk vdd vss |
 | `lna_tank` | Ct MIM, RQ of 7 res_high_po units in parallel | drn vdd vss |
 | `lna_follower` | MSF (36 x 5 um), the long-channel sink MSK (26 x 1 um), the boost sink MSK2 (13 x 1 um) under its switch MNW, Cbsk on vbsk | drn out vbsk vbst vdd vss |
-| `lna_mode` | inverters on vdd for hl_n and vbst, MD's gate switch supplied from vcasd and driven by hl_n, Cgmd on gmd | hl gmd vbst vcasd vdd vss |
-| `ilmatch_core` | the six cells, kit devices only | vdd vss rfin src drn out hl |
+| `lna_mode` | inverters on vdd for hl_n and vbst, MD's gate switch supplied from vcasd and driven by hl_n, Cgmd on gmd, en's inverter (en_n) | hl gmd vbst vcasd vdd vss en en_n |
+| `ilmatch_core` | the six cells, kit devices only | vdd vss rfin src drn out hl en |
 
 ## Pins
 
@@ -57,6 +58,7 @@ low for 1 us, and raises `ready` once the gain has settled.
 | drn | analog | the cascode's drain, Ld to vdd |
 | out | output | the mixer's input, 150 fF |
 | hl | input | mode, 1 for HL, driven by `lna_ctrl`'s output buffer at the digital rail (1.71 to 1.89 V) |
+| en | input | enable, 1 on and 0 off, at the digital rail like hl |
 
 `lna_ctrl`, the control block between the radio and `hl`:
 
