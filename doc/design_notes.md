@@ -847,3 +847,80 @@ in 78 to 94 s each, within 0.03 dB of the bench that drove hl from a source.
   whenever a window has no full tone, so a change of the logic's timing cannot pass unseen.
 - **Function bench.** It still uses the 1 ps tick pulses (about 50 s at tt, extracted). It
   was left as it is.
+
+## Power-down
+
+The core has a pin `en` (1 on) at the digital rail's levels. While en is low the bias is held
+off and every branch of the amplifier carries leakage only, in HG and in HL. en's inverter
+(MPE, MNE, sized as hl's) sits in lna_mode on vdd and makes en_n. The switches sit in the
+cells they switch.
+
+| Device | Cell | Switch | Size | Reason |
+|---|---|---|---|---|
+| MEGP | lna_bias | vgp to vdd, gate en | W 1, L 0.15 | pulls vgp up against the four MB2 units as en falls |
+| MEGN | lna_bias | vgn to vss, gate en_n | W 1, L 0.15 | sinks MP1's output as en falls |
+| MEBN | lna_bias | vbn to vss, gate en_n | W 1, L 0.15 | sinks the three replica outputs as en falls |
+| MESU | lna_bias | su to vss, gate en_n | W 0.42, L 0.15 | holds su against MSP's leakage only |
+| MEBK | lna_follower | vbsk to vss, gate en_n | W 1, L 0.15 | MSK and MSK2 off whatever hl is |
+
+MSP's gate moved from vss to en_n, so the start-up's pull-up is off with the bias. Without
+MESU, su would rise while vgn is held low and MSU would pull vgp against MEGP. When en rises,
+every switch opens at once and MSP charges su, so MSU kicks the core once, as it does after a
+supply ramp, and MSD then pulls su down again. On the extracted core M1's current is within
+1 % of its settled value 0.39 us after en rises from 50 us off and 0.48 us after 1 us off at
+tt, and 0.47 and 0.62 us at ss_cold.
+
+The switches are drawn in one row under the bias mirror, MEGP and MPE in a well of their own
+joined to the mirror's, and en enters at the right edge in metal4 beside hl. Against the
+extraction before them (`signoff extract signoff/ilmatch_core.toml ilmatch_core`, the sum of
+the extracted wiring capacitance on each net), vbn gained 3.8 fF, vgp 3.3 fF and vbsk 5.5 fF,
+with a drain of a 1 um device each on top, while g, drn and the cascode node are unchanged
+(202.8, 142.9 and 93.8 fF). The HG figures at tt are unchanged on the extracted core: gain
+18.43 dB, S11 -24.0 dB, NF 3.01 dB, mu 1.32, power 6.96 mW, settling 3.0e-5 %, function
+18.42 dB, loop gain 0.556 (`signoff sim signoff/ilmatch.toml BENCH --corner tt`).
+
+In the benches that use `benches/board.spice`, en follows vdd through 2 kohm from a
+voltage-controlled source, so the amplifier is on through every supply ramp and en never sits
+above vdd.
+
+### Wake bench
+
+`benches/wake.sp` ramps vdd in 1 us with en low, raises hl at 26 us and lowers it at 50 us,
+raises en at 51 us, lowers it at 60 us and raises it again at 61 us, and ends at 70 us. en and
+hl come from sources with 1 ns edges through the kit's buf_2 on vdig. Tone bursts of 75
+periods cover the ten cycles from 2 us after each rise of en, the last ten before en falls,
+and the last ten of the run. The off current is the time-weighted mean of the supply current
+(the core's pin and Ld) over 10 us that end 1 us before each change of hl.
+
+`signoff sim signoff/ilmatch.toml wake --corner C` (extracted core, 26 to 36 s a corner):
+
+| Corner | gain_err_db | bias_pct | Off current, hl 0 / 1 |
+|---|---|---|---|
+| tt | 0.009 dB | 0.14 % | 1.3 / 1.1 nA |
+| ss_cold | 0.003 dB | 0.09 % | 0.7 / 0.6 nA |
+| ss_hot | 0.024 dB | 0.08 % | 2.7 / 1.5 nA |
+| ff_cold | 0.004 dB | 0.12 % | 0.8 / 2.5 nA |
+| ff_hot | 0.006 dB | 0.10 % | 58.4 / 8.5 nA |
+
+With `--schematic` the figures are at most 0.006 dB, 0.30 % and 58.1 nA. The planted fault
+`tests/faults/wake_startup_disabled.patch` (MSP's gate on vdd) leaves the core at zero current
+after both wakes, so the guard fails the settled windows and gain_err_db reads 100 at tt and
+ff_hot, on the schematic and on the extracted core.
+
+### Failures met in power-down
+
+- **Bursts at a 4 ns step.** The gated 7.32 GHz pacing sine of the mode bench did not hold
+  the step here: entering a burst from the coarse step of the off state, the truncation error
+  aliased and the step stayed at 2 to 4 ns, so the early window had 73 points in 200 ns. The
+  mode bench has XSPICE devices, which lower trtol, and this deck has none. A ramp that drives
+  nothing now puts a breakpoint at each burst's start, and the step then stays near 23 ps in
+  the bursts (gain 18.41 dB at tt, function bench 18.42 dB).
+- **Model bench refused the new core.** `benches/model.py` looked for the core's old port
+  list. It now requires `en` and ties it to vdd in its block runs, and the test netlists carry
+  the new port list.
+- **Off window across hl's edge.** The first off windows ended at hl's change and took in the
+  charge of the edge, which moved a known answer of the tests by 0.2 %. They now end 1 us
+  before it.
+- **Supply current rings.** Point by point the supply current alternates by about ±150 nA in
+  the off state at ff_hot, the trapezoidal rule's ringing on capacitive current. Only its
+  time-weighted mean is used.
