@@ -911,7 +911,7 @@ ff_hot, on the schematic and on the extracted core.
 
 - **Bursts at a 4 ns step.** The gated 7.32 GHz pacing sine of the mode bench did not hold
   the step here: entering a burst from the coarse step of the off state, the truncation error
-  aliased and the step stayed at 2 to 4 ns, so the early window had 73 points in 200 ns. The
+  aliased and the step stayed at 2 to 4 ns, so the 200 ns around the first burst held 73 points. The
   mode bench has XSPICE devices, which lower trtol, and this deck has none. A ramp that drives
   nothing now puts a breakpoint at each burst's start, and the step then stays near 23 ps in
   the bursts (gain 18.41 dB at tt, function bench 18.42 dB).
