@@ -7,7 +7,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all function layout layout-plot test pytest signoff plots records crossings fixed-current operating linearity clean
+.PHONY: all function layout layout-plot test pytest signoff plots records crossings fixed-current operating linearity noise-budget clean
 
 all: $(NETLISTS) build/cells/ilmatch_core.spice build/model/ilmatch.osdi
 
@@ -125,6 +125,17 @@ linearity: all layout
 		$(call linearity_record,two_tone_hl,$$corner,twotone_hl); \
 		$(call linearity_record,compression_hl,$$corner,compression_hl); \
 	done | tee $(LINEARITY)/transistors.txt
+	@$(end_records)
+
+# Each group's share of F - 1 at 2.44 GHz in HG, on the extracted core and on the schematic
+NOISE_CORNERS := tt ss_hot
+
+noise-budget: all layout
+	@$(start_records)
+	@for corner in $(NOISE_CORNERS); do \
+		$(call record,noise_budget,$$corner,); \
+		$(call record,noise_budget,$$corner,--schematic) | sed 's/^noise_budget/noise_budget schematic/'; \
+	done | tee build/records/noise_budget.txt
 	@$(end_records)
 
 # Needs the tables of a finished signoff run.

@@ -847,3 +847,37 @@ in 78 to 94 s each, within 0.03 dB of the bench that drove hl from a source.
   whenever a window has no full tone, so a change of the logic's timing cannot pass unseen.
 - **Function bench.** It still uses the 1 ps tick pulses (about 50 s at tt, extracted). It
   was left as it is.
+
+## Noise figure to 3.5 dB
+
+### Noise budget
+
+`make noise-budget` runs the noise bench's circuit once more with the summary of `.noise` at
+2.44 GHz in HG (`benches/records/noise_budget.sp`), and `benches/records/noise_budget.py`
+groups each generator's output noise by device. On the extracted core, devices are found by
+their nets, since the extraction numbers them afresh and splits M1 into its fingers. Each
+group's share is its output noise power over the total, times F - 1, and F - 1 is referred to
+the 50 ohm source at 290 K as in the noise bench. The shares add up to F - 1.
+
+Before any change (`make noise-budget`, extracted and schematic):
+
+| Group | tt, schematic | tt, extracted | ss_hot, schematic | ss_hot, extracted |
+|---|---|---|---|---|
+| M1 | 0.274 | 0.316 | 0.405 | 0.502 |
+| M2 | 0.066 | 0.082 | 0.124 | 0.157 |
+| MD | 0.001 | 0.000 | 0.001 | 0.000 |
+| MSF | 0.057 | 0.065 | 0.089 | 0.123 |
+| MSK | 0.015 | 0.018 | 0.021 | 0.029 |
+| RG | 0.099 | 0.099 | 0.119 | 0.119 |
+| Lg | 0.254 | 0.254 | 0.303 | 0.303 |
+| Ls | 0.018 | 0.013 | 0.022 | 0.015 |
+| Ld | 0.031 | 0.034 | 0.045 | 0.052 |
+| RQ | 0.079 | 0.088 | 0.099 | 0.115 |
+| RB | 0.024 | 0.030 | 0.028 | 0.036 |
+| the rest | 0.001 | 0.001 | 0.001 | 0.001 |
+| F - 1 | 0.919 | 1.000 | 1.254 | 1.450 |
+| NF | 2.83 dB | 3.01 dB | 3.53 dB | 3.89 dB |
+
+NF at 3.5 dB is F - 1 = 1.239, so ss_hot must lose 0.211 on the extracted core. The
+extraction adds 0.196 at ss_hot, nearly all of it on M1, M2 and the follower, where the wiring
+on the gate, the cascode node and drn loads the input and the tank.
