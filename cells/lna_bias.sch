@@ -87,8 +87,37 @@ C {sky130_fd_pr/res_high_po.sym} 500 -100 0 0 {name=RS W=1.41 L=5 model=res_high
 C {devices/lab_pin.sym} 480 -100 0 0 {name=bRS lab=vss}
 N 500 -160 500 -130 {}
 N 500 -70 500 0 {}
+C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=RS2 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 220 0 0 {name=tRS2 lab=ns}
+C {devices/lab_pin.sym} 0 280 0 0 {name=eRS2 lab=rs1}
+C {devices/lab_pin.sym} -20 250 0 0 {name=bRS2 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 100 250 0 0 {name=RS3 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 220 0 0 {name=tRS3 lab=rs1}
+C {devices/lab_pin.sym} 100 280 0 0 {name=eRS3 lab=rs2}
+C {devices/lab_pin.sym} 80 250 0 0 {name=bRS3 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 250 0 0 {name=RS4 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 220 0 0 {name=tRS4 lab=rs2}
+C {devices/lab_pin.sym} 200 280 0 0 {name=eRS4 lab=rs3}
+C {devices/lab_pin.sym} 180 250 0 0 {name=bRS4 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 250 0 0 {name=RS5 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 220 0 0 {name=tRS5 lab=rs3}
+C {devices/lab_pin.sym} 300 280 0 0 {name=eRS5 lab=rs4}
+C {devices/lab_pin.sym} 280 250 0 0 {name=bRS5 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 400 250 0 0 {name=RS6 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 220 0 0 {name=tRS6 lab=rs4}
+C {devices/lab_pin.sym} 400 280 0 0 {name=eRS6 lab=rs5}
+C {devices/lab_pin.sym} 380 250 0 0 {name=bRS6 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 500 250 0 0 {name=RS7 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 500 220 0 0 {name=tRS7 lab=rs5}
+C {devices/lab_pin.sym} 500 280 0 0 {name=eRS7 lab=rs6}
+C {devices/lab_pin.sym} 480 250 0 0 {name=bRS7 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 250 0 0 {name=RS8 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 220 0 0 {name=tRS8 lab=rs6}
+C {devices/lab_pin.sym} 600 280 0 0 {name=eRS8 lab=vss}
+C {devices/lab_pin.sym} 580 250 0 0 {name=bRS8 lab=vss}
+T {RS2-RS8: seven units in series beside RS, so RS is 7/8 of a unit and gm1 is 8/7 of its first design} 0 320 0 0 0.2 0.2 {}
 T {REPLICA} 720 -560 0 0 0.2 0.2 {}
-T {MR 3 fingers of M1's kind: M1 runs at 16 x MR} 900 -130 0 0 0.2 0.2 {}
+T {MR 6 fingers of M1's kind (2.5 um): M1 runs at 16 x MR} 900 -130 0 0 0.2 0.2 {}
 T {MRC 3 fingers of M2's kind at M2's density: MR's drain follows M1's} 900 -260 0 0 0.2 0.2 {}
 N 720 -410 720 -340 {}
 N 840 -410 840 -340 {}
@@ -100,7 +129,7 @@ C {devices/lab_pin.sym} 860 -250 0 1 {name=bMRC lab=vss}
 N 860 -280 860 -340 {}
 C {devices/lab_pin.sym} 820 -250 0 0 {name=l7 lab=vcas}
 N 860 -220 860 -160 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -130 0 0 {name=MR L=0.15 W=15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -130 0 0 {name=MR L=0.15 W=15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 -130 0 1 {name=bMR lab=vss}
 N 820 -130 760 -130 {}
 N 760 -130 760 -340 {}

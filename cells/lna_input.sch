@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 220 30 0 0 {name=l9 lab=mid}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=vcas}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l3 lab=vss}
 T {M2 same fingers as M1: shares its diffusion, cascode node near 150 fF} 340 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M1 L=0.15 W=240 nf=48 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M1 L=0.15 W=240 nf=96 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 220 70 0 0 {name=l10 lab=mid}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l5 lab=src}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l6 lab=vss}
 T {M1 48 x 5 um: gm1 near 27 mS at 1.8 mA, 12 x the replica MR} 140 170 0 0 0.2 0.2 {}
-T {5 um fingers gated at both ends keep RG near 3 ohm} 140 190 0 0 0.2 0.2 {}
+T {2.5 um fingers in two rows, each gated at both ends: RG 1.72 ohm on the board} 140 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 100 0 0 {name=Cex model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 70 0 0 {name=l7 lab=g}
 C {devices/lab_pin.sym} 500 130 0 0 {name=l8 lab=src}

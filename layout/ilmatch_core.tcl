@@ -154,11 +154,18 @@ proc ring {tap x1 y1 x2 y2} {
 # INPUT STAGE
 # Below L 0.26 um the kit contacts alternate fingers at one end only; min_allc 0 asks for every
 # finger to be contacted at both ends, which the gate resistance on the board assumes.
+# M1 and its replica MR are each two rows of 2.5 um fingers, one over the other, whose facing
+# gate rows are merged into one middle bar. The upper row's drains sit on the cascode strap.
 set finger {w 5 l 0.15 min_allc 0}
+set half {w 2.5 l 0.15 min_allc 0}
 set input_y 42
-device sky130_fd_pr__nfet_01v8 MR 5.5 $input_y {*}$finger nf 3
+set lower_y [expr {$input_y - 0.58}]
+set upper_y [expr {$input_y + 2.9}]
+device sky130_fd_pr__nfet_01v8 MR 5.5 $lower_y {*}$half nf 3
+device sky130_fd_pr__nfet_01v8 MRU 5.5 $upper_y {*}$half nf 3
 lassign [geometry MR box] mr_x1 - mr_x2
-device sky130_fd_pr__nfet_01v8 M1 [expr {$mr_x2 + 1.6}] $input_y {*}$finger nf 48 viasrc 0
+device sky130_fd_pr__nfet_01v8 M1 [expr {$mr_x2 + 1.6}] $lower_y {*}$half nf 48 viasrc 0
+device sky130_fd_pr__nfet_01v8 M1U [expr {$mr_x2 + 1.6}] $upper_y {*}$half nf 48 viasrc 0
 lassign [geometry M1 box] m1_x1 - m1_x2
 
 # Cascode row, M2 and the dump cascode MD in groups of 12, 23, 24, 23 and 12 fingers as M2 MD M2
@@ -179,17 +186,43 @@ set m2_x1 [lindex [geometry M2A box] 0]
 set m2_x2 [right M2C]
 set low [list [expr {$input_y + 0.74}] [expr {$input_y + 1.74}]]
 set high [list [expr {$input_y + 3.64}] [expr {$input_y + 4.64}]]
+set lower_source [list [expr {$input_y + 0.16}] [expr {$input_y + 0.86}]]
+set lower_drain [list [expr {$input_y + 1.36}] [expr {$input_y + 2.06}]]
+set upper_source [list [expr {$input_y + 4.94}] [expr {$input_y + 5.54}]]
 
-lassign [bar MR 0 {*}$low] - mr_source
-bar MR 1 {*}$high
-rect metal2 [expr {$mr_x1 - 2.0}] [lindex $low 0] $mr_source [lindex $low 1]
-set mr_gate_top [gate_bar MR top 1.0 [expr {$mr_x1 - 1.2}]]
-set mr_gate_bottom [gate_bar MR bottom 1.0 [expr {$mr_x1 - 1.2}]]
+# Both rows of a split device: sources to their bars, drains to the lower bar and the cascode
+# strap joined by metal2 over the middle gate bar at the given drain strips, gate bars at the
+# outer ends and a filled middle bar, which carries no metal2. Returns the outer gate bars and
+# the middle one.
+proc split_rows {lower upper x1 x2 jumpers} {
+    global lower_source lower_drain upper_source high
+    set sources [list [bar $lower 0 {*}$lower_source] [bar $upper 0 {*}$upper_source]]
+    bar $lower 1 {*}$lower_drain [string match M1 $lower]
+    bar $upper 1 {*}$high [string match M1 $lower]
+    foreach index $jumpers {
+        set x [strip $lower $index]
+        rect metal2 [expr {$x - 0.2}] [lindex $lower_drain 0] [expr {$x + 0.2}] [lindex $high 1]
+    }
+    set bottom [gate_bar $lower bottom 1.0 $x1 $x2]
+    set top [gate_bar $upper top 1.0 $x1 $x2]
+    set row [geometry $lower gate_top]
+    set height [expr {[geometry $upper gate_bottom] - $row + 0.23}]
+    set middle [gate_bar $lower top $height $x1 $x2 0]
+    gate_bar $upper bottom $height $x1 $x2 0
+    set strips [geometry $lower strips]
+    rect poly [expr {[lindex $strips 0] - 0.1}] [expr {$row - 0.165}] \
+        [expr {[lindex $strips end] + 0.1}] [expr {[geometry $upper gate_bottom] + 0.165}]
+    rect li [expr {[lindex $strips 0] + 0.175}] [expr {$row - 0.085}] \
+        [expr {[lindex $strips end] - 0.175}] [expr {[geometry $upper gate_bottom] + 0.085}]
+    return [list $bottom $top $middle $sources]
+}
 
-bar M1 0 {*}$low
-bar M1 1 {*}$high 1
-set m1_gate_top [gate_bar M1 top 1.0 [expr {$m1_x1 - 1.2}] [expr {$m1_x2 + 1.2}]]
-set m1_gate_bottom [gate_bar M1 bottom 1.0 [expr {$m1_x1 - 1.2}] [expr {$m1_x2 + 1.2}]]
+lassign [split_rows MR MRU [expr {$mr_x1 - 1.2}] "" {1}] mr_gate_bottom mr_gate_top mr_gate_middle mr_sources
+foreach band [list $lower_source $upper_source] source $mr_sources {
+    rect metal2 [expr {$mr_x1 - 2.0}] [lindex $band 0] [lindex $source 1] [lindex $band 1]
+}
+lassign [split_rows M1 M1U [expr {$m1_x1 - 1.2}] [expr {$m1_x2 + 1.2}] {1 23 47}] \
+    m1_gate_bottom m1_gate_top m1_gate_middle
 
 foreach {name nf} $cascode_row {
     bar $name 0 {*}$high 1
@@ -471,8 +504,9 @@ device sky130_fd_pr__cap_mim_m3_1 cex 0 0 w 9 l 9
 device sky130_fd_pr__cap_mim_m3_1 ccas 0 0 w 20 l 20 ny 2
 
 # resistor array
-# The inner dummies in slots 7 and 8 put the centroid of the seven RQ units on RS in slot 5.
-set tank_slots {dummy rq rq rq rq rs rq dummy dummy rq rq dummy}
+# The inner dummies in slots 7 and 8 put the centroid of the seven RQ units on RS in slot 5. The
+# seven units of the string in parallel with RS follow at the end of the row.
+set tank_slots [concat {dummy rq rq rq rq rs rq dummy dummy rq rq dummy} [lrepeat 7 rss] dummy]
 set string_slots [concat dummy [lrepeat 10 rb] [lrepeat 10 rcas] [lrepeat 5 rd] dummy]
 device sky130_fd_pr__res_high_po_1p41 tank_row 0 0 l 5 nx [llength $tank_slots] viagl 100 viagr 100
 device sky130_fd_pr__res_high_po_1p41 string_row 0 0 l 5 nx [llength $string_slots] viagl 100 viagr 100
@@ -511,7 +545,7 @@ proc ring_tie {slot y0 y1 ring_y} {
 }
 
 # dummies shorted to the rings
-foreach row {tank string} ring_right {48.185 76.535} {
+foreach row {tank string} ring_right {63.305 76.535} {
     set last [expr {[llength [set ${row}_slots]] - 1}]
     foreach side {top bottom} {
         lassign [dict get $heads ${row}_$side] y0 y1
@@ -540,6 +574,18 @@ set slot [lsearch $tank_slots rs]
 set x [lindex $unit $slot]
 rect m1 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 3.56
 ring_tie $slot 12.3 13.2 12.97
+
+# RS's string from ns at the first unit's bottom head to vss at the last unit's top head, with
+# ns taken along the bottom edge from RS
+set first [lsearch $tank_slots rss]
+set last [lindex [lsearch -all $tank_slots rss] end]
+for {set slot $first} {$slot < $last} {incr slot} {
+    head_link $slot [expr {($slot - $first) % 2 ? "tank_bottom" : "tank_top"}]
+}
+set x [lindex $unit $first]
+rect m1 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 3.56
+rect m1 35.285 0 [expr {$x + 0.3}] 0.6
+ring_tie $last 12.3 13.2 12.97
 
 # RB from g to vbn, head to head
 for {set slot 1} {$slot < 10} {incr slot} {
@@ -682,6 +728,10 @@ foreach {x bottom_bar top_bar y2} [list \
     landing $x $top_bar 2 3
     vertical $x [lindex $bottom_bar 0] $y2
 }
+foreach {x bar} [list [expr {$mr_x1 - 1.15}] $mr_gate_middle [expr {$m1_x1 - 1.15}] $m1_gate_middle \
+        [expr {$m1_x2 + 0.45}] $m1_gate_middle] {
+    stack 1 3 $x [expr {[lindex $bar 0] + 0.1}] [expr {$x + 0.7}] [expr {[lindex $bar 1] - 0.1}]
+}
 
 # vbn: the mirror's three outputs, MR's gate and MRC's drain on a spine up the left edge
 set x [expr {$mr_x1 - 1.15}]
@@ -716,8 +766,9 @@ landing $ncas_x $channel(ncas) 3 4
 # src
 foreach offset {4.0 11.5 19.0} {
     set x [expr {$m1_x1 + $offset}]
-    landing $x $low 2 3
-    vertical $x [lindex $low 0] [lindex $track(src) 1]
+    landing $x $lower_source 2 3
+    landing $x $upper_source 2 3
+    vertical $x [lindex $lower_source 0] [lindex $track(src) 1]
     landing $x $track(src) 3 4
 }
 rect metal4 0 [lindex $track(src) 0] [expr {$m1_x1 + 19.7}] [lindex $track(src) 1]
@@ -915,7 +966,9 @@ rect metal3 128.0 -15.0 135.0 -10.0
 foreach y [list $ring_bottom $ring_top] {
     rect metal1 [expr {$m1_x2 + 1.8}] [expr {$y - 0.115}] [expr {$msf_x1 - 1.8}] [expr {$y + 0.115}]
 }
-stack 1 2 [expr {$mr_x1 - 2.0}] [lindex $low 0] [expr {$mr_x1 - 1.6}] [lindex $low 1]
+foreach band [list $lower_source $upper_source] {
+    stack 1 2 [expr {$mr_x1 - 2.0}] [lindex $band 0] [expr {$mr_x1 - 1.6}] [lindex $band 1]
+}
 set vss_x 1.55
 foreach {x2 y} [list [lindex $core_ring 0] [lindex $core_ring 3] [expr {$mr_x1 - 1.8}] [expr {$input_y + 2.7}]] {
     rect metal1 $vss_x [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]

@@ -13,7 +13,7 @@ module ilmatch(rf, out, gnd);
     parameter real ldrain = 3.4e-9;
     parameter real coil_q = 10;
     parameter real coil_w0 = 1.5331e10;       // coil loss w0*L/Q, fixed at f0
-    parameter real rg = 4.8;                  // M1's gate fingers
+    parameter real rg = 1.72;                 // M1's gate fingers
 
     // INPUT NETWORK
     parameter real cpad = 0;                  // rfin to ground

@@ -44,7 +44,7 @@ xfollower drn out vbsk vbst vdd vss lna_follower
 xdut vcore 0 rfin src drn out hl ilmatch_core_fixed
 vcore vdd vcore 0
 xlg rf lg_end coil_lg
-rgate lg_end rfin 4.8
+rgate lg_end rfin 1.72
 xls src ls coil_ls
 vls ls 0 0
 vld vdd ld 0
