@@ -50,7 +50,7 @@ T {CONSTANT-GM CORE} 0 40 0 0 0.2 0.2 {}
 T {MB1, MB2A-D W 35 L 2: 70 um2 each for an offset near 1 % of gm, run at MR's gm/Id (about 14 /V) so gm1 follows 1/RS} 0 65 0 0 0.2 0.2 {}
 T {K = 4, RS one unit of the RQ resistor (1.43 kohm, about 66 mV): gm1 x RQ holds over process and temperature} 0 90 0 0 0.2 0.2 {}
 N 20 -410 20 -280 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MB1 L=2 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MB1 L=0.5 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=bMB1 lab=vss}
 N -20 -320 20 -320 {}
 N -20 -320 -20 -250 {}
@@ -60,22 +60,22 @@ C {devices/lab_pin.sym} 20 -350 0 1 {name=l4 lab=vgn}
 N 320 -410 320 -380 {}
 N 320 -380 320 -300 {}
 N 320 -300 680 -300 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -250 0 0 {name=MB2A L=2 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -250 0 0 {name=MB2A L=0.5 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=bMB2A lab=vss}
 N 320 -280 320 -300 {}
 N 280 -250 280 -190 {}
 N 320 -220 320 -160 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 -250 0 0 {name=MB2B L=2 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -250 0 0 {name=MB2B L=0.5 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 -250 0 1 {name=bMB2B lab=vss}
 N 440 -280 440 -300 {}
 N 400 -250 400 -190 {}
 N 440 -220 440 -160 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -250 0 0 {name=MB2C L=2 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -250 0 0 {name=MB2C L=0.5 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 560 -250 0 1 {name=bMB2C lab=vss}
 N 560 -280 560 -300 {}
 N 520 -250 520 -190 {}
 N 560 -220 560 -160 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 -250 0 0 {name=MB2D L=2 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -250 0 0 {name=MB2D L=0.5 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 680 -250 0 1 {name=bMB2D lab=vss}
 N 680 -280 680 -300 {}
 N 640 -250 640 -190 {}
@@ -93,29 +93,9 @@ C {devices/lab_pin.sym} 0 280 0 0 {name=eRS2 lab=rs1}
 C {devices/lab_pin.sym} -20 250 0 0 {name=bRS2 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 100 250 0 0 {name=RS3 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 220 0 0 {name=tRS3 lab=rs1}
-C {devices/lab_pin.sym} 100 280 0 0 {name=eRS3 lab=rs2}
+C {devices/lab_pin.sym} 100 280 0 0 {name=eRS3 lab=vss}
 C {devices/lab_pin.sym} 80 250 0 0 {name=bRS3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 250 0 0 {name=RS4 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 220 0 0 {name=tRS4 lab=rs2}
-C {devices/lab_pin.sym} 200 280 0 0 {name=eRS4 lab=rs3}
-C {devices/lab_pin.sym} 180 250 0 0 {name=bRS4 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 250 0 0 {name=RS5 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 220 0 0 {name=tRS5 lab=rs3}
-C {devices/lab_pin.sym} 300 280 0 0 {name=eRS5 lab=rs4}
-C {devices/lab_pin.sym} 280 250 0 0 {name=bRS5 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 250 0 0 {name=RS6 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 220 0 0 {name=tRS6 lab=rs4}
-C {devices/lab_pin.sym} 400 280 0 0 {name=eRS6 lab=rs5}
-C {devices/lab_pin.sym} 380 250 0 0 {name=bRS6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 250 0 0 {name=RS7 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 220 0 0 {name=tRS7 lab=rs5}
-C {devices/lab_pin.sym} 500 280 0 0 {name=eRS7 lab=rs6}
-C {devices/lab_pin.sym} 480 250 0 0 {name=bRS7 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 250 0 0 {name=RS8 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 220 0 0 {name=tRS8 lab=rs6}
-C {devices/lab_pin.sym} 600 280 0 0 {name=eRS8 lab=vss}
-C {devices/lab_pin.sym} 580 250 0 0 {name=bRS8 lab=vss}
-T {RS2-RS8: seven units in series beside RS, so RS is 7/8 of a unit and gm1 is 8/7 of its first design} 0 320 0 0 0.2 0.2 {}
+T {RS2-RS3: two units in series beside RS, so RS is 2/3 of a unit} 0 320 0 0 0.2 0.2 {}
 T {REPLICA} 720 -560 0 0 0.2 0.2 {}
 T {MR 6 fingers of M1's kind (2.5 um): M1 runs at 16 x MR} 900 -130 0 0 0.2 0.2 {}
 T {MRC 3 fingers of M2's kind at M2's density: MR's drain follows M1's} 900 -260 0 0 0.2 0.2 {}
@@ -148,7 +128,7 @@ C {devices/lab_pin.sym} 1400 -320 0 1 {name=l9 lab=vcas}
 N 1320 -220 1320 -205 {}
 N 1320 -205 1320 -190 {}
 C {devices/lab_pin.sym} 1320 -205 0 0 {name=l15 lab=ncas}
-T {MKR W 1 L 1: 1/20 of MSK} 2460 -250 0 0 0.2 0.2 {}
+T {MKR W 1 L 1: 1/22 of MSK} 2460 -250 0 0 0.2 0.2 {}
 N 2420 -410 2420 -280 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -250 0 0 {name=MKR L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 -250 0 1 {name=bMKR lab=vss}
@@ -196,8 +176,6 @@ C {sky130_fd_pr/res_high_po.sym} 2020 -160 0 0 {name=RCAS8 W=1.41 L=5 model=res_
 C {devices/lab_pin.sym} 2000 -160 0 0 {name=bRCAS8 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2120 -160 0 0 {name=RCAS9 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -160 0 0 {name=bRCAS9 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2220 -160 0 0 {name=RCAS10 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 -160 0 0 {name=bRCAS10 lab=vss}
 N 1320 -130 1420 -130 {}
 N 1420 -190 1520 -190 {}
 N 1520 -130 1620 -130 {}
@@ -206,6 +184,5 @@ N 1720 -130 1820 -130 {}
 N 1820 -190 1920 -190 {}
 N 1920 -130 2020 -130 {}
 N 2020 -190 2120 -190 {}
-N 2120 -130 2220 -130 {}
-N 2220 -190 2300 -190 {}
-N 2300 -190 2300 0 {}
+N 2120 -130 2300 -130 {}
+N 2300 -130 2300 0 {}

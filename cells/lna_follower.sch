@@ -15,13 +15,13 @@ C {devices/lab_pin.sym} 80 -100 0 0 {name=l1 lab=drn}
 C {devices/lab_pin.sym} 120 -130 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 120 -70 0 1 {name=l4 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MSK L=1 W=26 nf=26 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MSK L=1 W=22 nf=22 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l5 lab=vbsk}
 C {devices/lab_pin.sym} 120 70 0 1 {name=l6 lab=out}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l8 lab=vss}
 T {MSF 36 x 5 um: gm 16 mS at 1 mA, out near 1.0 V} 240 -160 0 0 0.2 0.2 {}
-T {MSK 26 x 1 um, L 1: 26 x the vbsk diode,
+T {MSK 22 x 1 um, L 1: 22 x the vbsk diode,
 MSF at least 0.8 mA at ss_cold and the crossings
 with 2 sigma of the diode's mismatch} 0 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MSK2 L=1 W=13 nf=13 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

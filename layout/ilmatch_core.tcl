@@ -274,7 +274,7 @@ vertical $x [lindex $high 0] [lindex $stack_low 1]
 device sky130_fd_pr__nfet_01v8 MSF [expr {$m2_x2 + 4.6}] $input_y {*}$finger nf 36
 lassign [geometry MSF box] msf_x1 - msf_x2
 set out_band [list [expr {$input_y + 3.79}] [expr {$input_y + 4.59}]]
-device sky130_fd_pr__nfet_01v8 MSK [expr {$msf_x2 + 3.0}] [expr {$input_y + 3.56}] w 1 l 1 nf 26 botc 0
+device sky130_fd_pr__nfet_01v8 MSK [expr {$msf_x2 + 3.0}] [expr {$input_y + 3.56}] w 1 l 1 nf 22 botc 0
 lassign [geometry MSK box] msk_x1 - msk_x2
 
 bar MSF 0 {*}$low
@@ -392,7 +392,7 @@ rect metal4 133.5 [lindex $gmd_band 0] 139.2 [lindex $gmd_band 1]
 
 # BIAS
 set mirror {w 5 l 2 nf 8}
-set core {w 5 l 2 nf 7}
+set core {w 5 l 0.5 nf 7}
 set mirror_rows {{MPR1 MPR2 MPR3} {MPC MP1 MP2 MPK}}
 set mirror_drains {MPR1 vbn MPR2 vbn MPR3 vbn MPC vcas MP1 vgn MP2 vgp MPK vbsk}
 set mirror_x 21
@@ -505,9 +505,9 @@ device sky130_fd_pr__cap_mim_m3_1 ccas 0 0 w 20 l 20 ny 2
 
 # resistor array
 # The inner dummies in slots 7 and 8 put the centroid of the seven RQ units on RS in slot 5. The
-# seven units of the string in parallel with RS follow at the end of the row.
-set tank_slots [concat {dummy rq rq rq rq rs rq dummy dummy rq rq dummy} [lrepeat 7 rss] dummy]
-set string_slots [concat dummy [lrepeat 10 rb] [lrepeat 10 rcas] [lrepeat 5 rd] dummy]
+# two units of the string in parallel with RS follow at the end of the row.
+set tank_slots [concat {dummy rq rq rq rq rs rq dummy dummy rq rq dummy} [lrepeat 2 rss] dummy]
+set string_slots [concat dummy [lrepeat 10 rb] dummy [lrepeat 9 rcas] [lrepeat 5 rd] dummy]
 device sky130_fd_pr__res_high_po_1p41 tank_row 0 0 l 5 nx [llength $tank_slots] viagl 100 viagr 100
 device sky130_fd_pr__res_high_po_1p41 string_row 0 0 l 5 nx [llength $string_slots] viagl 100 viagr 100
 
@@ -545,7 +545,8 @@ proc ring_tie {slot y0 y1 ring_y} {
 }
 
 # dummies shorted to the rings
-foreach row {tank string} ring_right {63.305 76.535} {
+foreach row {tank string} ring_right [lmap row {tank string} {
+        expr {24.6 + 1.89 * [llength [set ${row}_slots]] + 0.905}}] {
     set last [expr {[llength [set ${row}_slots]] - 1}]
     foreach side {top bottom} {
         lassign [dict get $heads ${row}_$side] y0 y1
@@ -575,8 +576,8 @@ set x [lindex $unit $slot]
 rect m1 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 3.56
 ring_tie $slot 12.3 13.2 12.97
 
-# RS's string from ns at the first unit's bottom head to vss at the last unit's top head, with
-# ns taken along the bottom edge from RS
+# RS's string from ns at the first unit's bottom head to vss at the last unit's bottom head,
+# with ns taken along the bottom edge from RS
 set first [lsearch $tank_slots rss]
 set last [lindex [lsearch -all $tank_slots rss] end]
 for {set slot $first} {$slot < $last} {incr slot} {
@@ -585,7 +586,7 @@ for {set slot $first} {$slot < $last} {incr slot} {
 set x [lindex $unit $first]
 rect m1 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 3.56
 rect m1 35.285 0 [expr {$x + 0.3}] 0.6
-ring_tie $last 12.3 13.2 12.97
+ring_tie $last 2.55 3.56 2.68
 
 # RB from g to vbn, head to head
 for {set slot 1} {$slot < 10} {incr slot} {
@@ -598,13 +599,15 @@ foreach x [list [lindex $unit 1] [lindex $unit 10]] {
     rect via2 [expr {$x - 0.25}] 24.2 [expr {$x + 0.25}] 24.7
 }
 
-# RCAS from ncas to vss, head to head
-for {set slot 11} {$slot < 20} {incr slot} {
+# RCAS from ncas to vss, head to head, after a dummy at slot 11
+for {set slot 12} {$slot < 20} {incr slot} {
     head_link $slot [expr {$slot % 2 ? "string_top" : "string_bottom"}]
 }
 set x [lindex $unit 20]
 rect m1 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 14.5
 ring_tie 11 13.44 14.3 13.5
+ring_tie 11 23.12 24.02 23.79
+ring_tie 12 23.12 24.02 23.79
 
 # RD from vcas to vcasd, head to head
 for {set slot 21} {$slot < 25} {incr slot} {
@@ -892,7 +895,8 @@ set msk_x [expr {$msk_x2 + 0.45}]
 stack 1 3 $msk_x [lindex $msk_gate 0] [expr {$msk_x + 0.7}] [lindex $msk_gate 1]
 vertical $msk_x [lindex $track(vbsk) 0] [lindex $msk_gate 1]
 landing $msk_x $track(vbsk) 3 4
-rect metal4 [expr {min($mkr_x, $mpk_x)}] [lindex $track(vbsk) 0] [expr {$msk_x + 0.7}] [lindex $track(vbsk) 1]
+rect metal4 [expr {min($mkr_x, $mpk_x)}] [lindex $track(vbsk) 0] [expr {max($msk_x, $msk2_x2 + 0.45) + 0.7}] \
+    [lindex $track(vbsk) 1]
 
 # vbsk down to its MIM
 stack 3 4 $mpk_x -1.0 [expr {$mpk_x + 0.7}] -0.3
