@@ -47,8 +47,8 @@ N 2380 -440 2380 -380 {}
 N -180 -380 2380 -380 {}
 C {devices/lab_pin.sym} 100 -380 0 0 {name=l3 lab=vgp}
 T {CONSTANT-GM CORE} 0 40 0 0 0.2 0.2 {}
-T {MB1, MB2A-D W 35 L 2: 70 um2 each for an offset near 1 % of gm, run at MR's gm/Id (about 14 /V) so gm1 follows 1/RS} 0 65 0 0 0.2 0.2 {}
-T {K = 4, RS one unit of the RQ resistor (1.43 kohm, about 66 mV): gm1 x RQ holds over process and temperature} 0 90 0 0 0.2 0.2 {}
+T {MB1, MB2A-D W 35 L 0.5: W/L 70 puts MB1 near MR's gm/Id at every corner, so gm1 x RS stays within 5 % of tt} 0 65 0 0 0.2 0.2 {}
+T {K = 4, RS one unit of the RQ resistor beside two in series (0.95 kohm, about 57 mV): gm1 x RQ holds over process and temperature} 0 90 0 0 0.2 0.2 {}
 N 20 -410 20 -280 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MB1 L=0.5 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=bMB1 lab=vss}
@@ -95,7 +95,7 @@ C {sky130_fd_pr/res_high_po.sym} 100 250 0 0 {name=RS3 W=1.41 L=5 model=res_high
 C {devices/lab_pin.sym} 100 220 0 0 {name=tRS3 lab=rs1}
 C {devices/lab_pin.sym} 100 280 0 0 {name=eRS3 lab=vss}
 C {devices/lab_pin.sym} 80 250 0 0 {name=bRS3 lab=vss}
-T {RS2-RS3: two units in series beside RS, so RS is 2/3 of a unit} 0 320 0 0 0.2 0.2 {}
+T {RS2-RS3: two units in series beside RS, so RS is 2/3 of a unit and gm1 is 1.5 x that of one unit} 0 320 0 0 0.2 0.2 {}
 T {REPLICA} 720 -560 0 0 0.2 0.2 {}
 T {MR 6 fingers of M1's kind (2.5 um): M1 runs at 16 x MR} 900 -130 0 0 0.2 0.2 {}
 T {MRC 3 fingers of M2's kind at M2's density: MR's drain follows M1's} 900 -260 0 0 0.2 0.2 {}
@@ -116,8 +116,8 @@ N 760 -130 760 -340 {}
 N 860 -100 860 0 {}
 C {devices/lab_pin.sym} 860 -190 0 1 {name=l8 lab=nrd}
 T {CASCODE BIAS} 1300 -560 0 0 0.2 0.2 {}
-T {MCAS one finger of M2's kind over RCAS1-10 (10 units):} 1420 -300 0 0 0.2 0.2 {}
-T {vcas = Vgs(M2) + 10 I RS, so M1 and MR sit near 0.6 V} 1420 -280 0 0 0.2 0.2 {}
+T {MCAS one finger of M2's kind over RCAS1-9 (9 units):} 1420 -300 0 0 0.2 0.2 {}
+T {vcas = Vgs(M2) + 9 I Runit, so M1 and MR sit near 0.65 V} 1420 -280 0 0 0.2 0.2 {}
 N 1320 -410 1320 -280 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -250 0 0 {name=MCAS L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1320 -250 0 1 {name=bMCAS lab=vss}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 2500 -320 0 1 {name=l10 lab=vbsk}
 N 2420 -220 2420 0 {}
 T {START-UP} -420 -640 0 0 0.2 0.2 {}
 T {MSP L 10: weak pull-up, about 1 uA} -420 -610 0 0 0.2 0.2 {}
-T {MSD W 20 L 1: holds su low once the core runs (vgn 0.67 to 0.72 V)} -420 -150 0 0 0.2 0.2 {}
+T {MSD W 20 L 1: holds su low once the core runs (vgn 0.65 to 0.72 V)} -420 -150 0 0 0.2 0.2 {}
 T {MSU: kicks vgp low while su is high} -420 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -440 0 0 {name=MSP L=10 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -380 -440 0 1 {name=bMSP lab=vdd}

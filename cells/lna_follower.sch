@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 80 100 0 0 {name=l5 lab=vbsk}
 C {devices/lab_pin.sym} 120 70 0 1 {name=l6 lab=out}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l8 lab=vss}
-T {MSF 36 x 5 um: gm 16 mS at 1 mA, out near 1.0 V} 240 -160 0 0 0.2 0.2 {}
+T {MSF 36 x 5 um: gm 21 mS at 1.3 mA, out near 1.0 V} 240 -160 0 0 0.2 0.2 {}
 T {MSK 22 x 1 um, L 1: 22 x the vbsk diode,
 MSF at least 0.8 mA at ss_cold and the crossings
 with 2 sigma of the diode's mismatch} 0 330 0 0 0.2 0.2 {}
@@ -34,7 +34,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=MNW L=0.15 W=30 nf=6 mult=1 mod
 C {devices/lab_pin.sym} 480 250 0 0 {name=l13 lab=vbst}
 C {devices/lab_pin.sym} 520 250 0 1 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 520 280 0 1 {name=l15 lab=vss}
-T {MSK2 13 x 1 um, L 1: +0.6 mA into MSF in HL at tt, one finger over 12 for the drop on MNW} 560 60 0 0 0.2 0.2 {}
+T {MSK2 13 x 1 um, L 1: +0.7 mA into MSF in HL at tt, one finger over 12 for the drop on MNW} 560 60 0 0 0.2 0.2 {}
 T {MNW 30 um, L 0.15: on in HL, under 15 mV at ss_cold so MSK2 stays saturated} 560 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 100 0 0 {name=Cbsk model=cap_mim_m3_1 W=20 L=20 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 70 0 0 {name=l16 lab=vbsk}

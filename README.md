@@ -25,7 +25,7 @@ low for 1 us, and raises `ready` once the gain has settled.
 ## Block diagram
 
 ```
- 50 ohm    Lg 8.0 nH   RG 4.8   +--------------------------- ilmatch_core ----------------------------+
+ 50 ohm    Lg 8.0 nH   RG 1.72  +--------------------------- ilmatch_core ----------------------------+
  source ---- coil ---------------| rfin --Cdc--+--------> M1 --+--> M2 (vcas) ----------+---- drn --|-- Ld 3.4 nH -- vdd
                                 |             |         |     +--> MD (gmd) --> vdd    |           |
                                 |   RB from vbn          +----------------------- src --|-- Ls 0.7 nH -- vss
@@ -38,11 +38,11 @@ low for 1 us, and raises `ready` once the gain has settled.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `lna_input` | M1 (48 x 5 um, L 0.15 um), cascode M2 of the same fingers, dump cascode MD (46 x 5 um) from the cascode node to vdd, Cex from gate to source | g src drn vcas gmd vdd vss |
+| `lna_input` | M1 (96 x 2.5 um, L 0.15 um), cascode M2 (48 x 5 um), dump cascode MD (46 x 5 um) from the cascode node to vdd, Cex from gate to source | g src drn vcas gmd vdd vss |
 | `lna_gbias` | Cdc in series with the gate, RB (10 resistor units) from vbn, Cbn on vbn, Ccas on vcas, the vcasd filter (5 resistor units from vcas, Ccd on vcasd) | rfin g vbn vcas vcasd vss |
-| `lna_bias` | constant-gm core MB1 and 4 x MB2 (W 35 L 2) with RS, PMOS mirror, replica MR (1/16 of M1) under its cascode finger MRC, vcas leg (one M2 finger over 10 resistor units), sink reference MKR, start-up branch | vbn vcas vbsk vdd vss |
+| `lna_bias` | constant-gm core MB1 and 4 x MB2 (W 35 L 0.5) with RS (one resistor unit beside two in series), PMOS mirror, replica MR (1/16 of M1) under its cascode finger MRC, vcas leg (one M2 finger over 9 resistor units), sink reference MKR, start-up branch | vbn vcas vbsk vdd vss |
 | `lna_tank` | Ct MIM, RQ of 7 res_high_po units in parallel | drn vdd vss |
-| `lna_follower` | MSF (36 x 5 um), the long-channel sink MSK (26 x 1 um), the boost sink MSK2 (13 x 1 um) under its switch MNW, Cbsk on vbsk | drn out vbsk vbst vdd vss |
+| `lna_follower` | MSF (36 x 5 um), the long-channel sink MSK (22 x 1 um), the boost sink MSK2 (13 x 1 um) under its switch MNW, Cbsk on vbsk | drn out vbsk vbst vdd vss |
 | `lna_mode` | inverters on vdd for hl_n and vbst, MD's gate switch supplied from vcasd and driven by hl_n, Cgmd on gmd | hl gmd vbst vcasd vdd vss |
 | `ilmatch_core` | the six cells, kit devices only | vdd vss rfin src drn out hl |
 
@@ -171,12 +171,14 @@ ac bench.
 
 ![Layout of ilmatch_core](doc/layout.png)
 
-- M1 and M2 are 48 fingers of 5 um each, side by side, and every gate finger is contacted at
-  both ends. MD's 46 fingers are interleaved with M2's in one row, M2 12, MD 23, M2 24, MD 23
+- M1 is two rows of 48 fingers of 2.5 um, one over the other, and M2 is 48 fingers of 5 um
+  beside it. Every gate finger is contacted at both ends, and the two rows of M1 share one
+  gate bar between them, which carries no metal2. MD's 46 fingers are interleaved with M2's in one row, M2 12, MD 23, M2 24, MD 23
   and M2 12, so both centroids fall in the middle. The cascode node is one metal2 strap
   because netgen does not merge transistors in series, and its strips carry metal1 only under
   the strap, which keeps the node at 227 fF with MD against a budget of 260 fF.
-- MR is three of M1's fingers at the edge of M1's array, inside M1's guard ring. MRC is
+- MR is six of M1's fingers, three in each row, at the edge of M1's array, inside M1's guard
+  ring. MRC is
   stacked above it in a ring of its own, with MCAS, the finger that sets vcas, beside it. nrd
   between MR and MRC is one contacted net, for the same reason as the cascode node.
 - MB1 sits between two MB2 units on each side, so the core is common-centroid along its row.
@@ -186,11 +188,12 @@ ac bench.
 - vss is the one substrate net. Each group of NMOS devices has its own p-tap ring, and every
   ring is tied to vss.
 - M1's gate resistance, which neither the models nor the extraction give, is computed from
-  the drawn fingers (4.8 ohm) and sits on the board in series at rfin
+  the drawn fingers (1.72 ohm) and sits on the board in series at rfin
   (`benches/board.spice`).
 - The resistor array holds every res_high_po unit in one orientation: RS sits in the tank row
-  with the seven RQ units placed so that their centroid falls on it, and RB and RCAS share a
-  second row, with dummies at the row ends.
+  with the seven RQ units placed so that their centroid falls on its single unit, and the two
+  units in series beside it at the end of the row. RB and RCAS share a second row, with a
+  dummy between them and at the row ends.
 - lna_mode sits at the right-hand edge, with the gmd switch's pfet in an n-well of its own on
   vcasd, and Cgmd beside it. The vcasd filter's five units continue the resistor row beside
   RCAS. MSK2 and MNW sit under MSK in a ring of their own, and Ccd and Cbsk in a row of MIMs

@@ -16,7 +16,7 @@ match and gm1 stay where they are.
 ## Block diagram
 
 ```
- 50 ohm    Lg 8.0 nH   RG 4.8   +--------------------------- ilmatch_core ----------------------------+
+ 50 ohm    Lg 8.0 nH   RG 1.72  +--------------------------- ilmatch_core ----------------------------+
  source ---- coil ---------------| rfin --Cdc--+--------> M1 --+--> M2 (vcas) ----------+---- drn --|-- Ld 3.4 nH -- vdd
                                 |             |         |     +--> MD (gmd) --> vdd    |           |
                                 |   RB from vbn          +----------------------- src --|-- Ls 0.7 nH -- vss
@@ -27,7 +27,7 @@ match and gm1 stay where they are.
                                 +-------------------------------------------------------------------+
 ```
 
-RG stands for M1's gate fingers (4.8 ohm), which neither the device models nor the extraction
+RG stands for M1's gate fingers (1.72 ohm), which neither the device models nor the extraction
 give. It is placed on the board netlist in series at rfin.
 
 ## Pins
