@@ -189,19 +189,20 @@ set high [list [expr {$input_y + 3.64}] [expr {$input_y + 4.64}]]
 set lower_source [list [expr {$input_y + 0.16}] [expr {$input_y + 0.86}]]
 set lower_drain [list [expr {$input_y + 1.36}] [expr {$input_y + 2.06}]]
 set upper_source [list [expr {$input_y + 4.94}] [expr {$input_y + 5.54}]]
+set upper_drain [list [expr {$input_y + 3.94}] [expr {$input_y + 4.64}]]
 
-# Both rows of a split device: sources to their bars, drains to the lower bar and the cascode
-# strap joined by metal2 over the middle gate bar at the given drain strips, gate bars at the
+# Both rows of a split device: sources to their bars, drains to the lower bar and the given
+# upper band joined by metal2 over the middle gate bar at the given drain strips, gate bars at the
 # outer ends and a filled middle bar, which carries no metal2. Returns the outer gate bars and
 # the middle one.
-proc split_rows {lower upper x1 x2 jumpers} {
-    global lower_source lower_drain upper_source high
+proc split_rows {lower upper x1 x2 jumpers upper_drain} {
+    global lower_source lower_drain upper_source
     set sources [list [bar $lower 0 {*}$lower_source] [bar $upper 0 {*}$upper_source]]
     bar $lower 1 {*}$lower_drain [string match M1 $lower]
-    bar $upper 1 {*}$high [string match M1 $lower]
+    bar $upper 1 {*}$upper_drain [string match M1 $lower]
     foreach index $jumpers {
         set x [strip $lower $index]
-        rect metal2 [expr {$x - 0.2}] [lindex $lower_drain 0] [expr {$x + 0.2}] [lindex $high 1]
+        rect metal2 [expr {$x - 0.2}] [lindex $lower_drain 0] [expr {$x + 0.2}] [lindex $upper_drain 1]
     }
     set bottom [gate_bar $lower bottom 1.0 $x1 $x2]
     set top [gate_bar $upper top 1.0 $x1 $x2]
@@ -217,11 +218,11 @@ proc split_rows {lower upper x1 x2 jumpers} {
     return [list $bottom $top $middle $sources]
 }
 
-lassign [split_rows MR MRU [expr {$mr_x1 - 1.2}] "" {1}] mr_gate_bottom mr_gate_top mr_gate_middle mr_sources
+lassign [split_rows MR MRU [expr {$mr_x1 - 1.2}] "" {1} $high] mr_gate_bottom mr_gate_top mr_gate_middle mr_sources
 foreach band [list $lower_source $upper_source] source $mr_sources {
     rect metal2 [expr {$mr_x1 - 2.0}] [lindex $band 0] [lindex $source 1] [lindex $band 1]
 }
-lassign [split_rows M1 M1U [expr {$m1_x1 - 1.2}] [expr {$m1_x2 + 1.2}] {1 23 47}] \
+lassign [split_rows M1 M1U [expr {$m1_x1 - 1.2}] [expr {$m1_x2 + 1.2}] {1 23 47} $upper_drain] \
     m1_gate_bottom m1_gate_top m1_gate_middle
 
 foreach {name nf} $cascode_row {
@@ -233,8 +234,9 @@ foreach {name nf} $cascode_row {
 }
 
 # Cascode node: M1's drains and the cascodes' sources are separate devices, so their bars are
-# joined in metal
-rect metal2 [expr {$m1_x1 + 0.3}] [lindex $high 0] [expr {$m2_x2 - 0.3}] [lindex $high 1]
+# joined in metal. The strap starts at M1's last drain strip, since over M1 it would only add
+# capacitance to the middle gate bar.
+rect metal2 [expr {$m1_x2 - 1.0}] [lindex $high 0] [expr {$m2_x2 - 0.3}] [lindex $high 1]
 
 set ring_bottom [expr {[lindex $m1_gate_bottom 0] - 0.7}]
 set ring_top [expr {[lindex $m1_gate_top 1] + 0.7}]
