@@ -47,10 +47,10 @@ N 2380 -440 2380 -380 {}
 N -180 -380 2380 -380 {}
 C {devices/lab_pin.sym} 100 -380 0 0 {name=l3 lab=vgp}
 T {CONSTANT-GM CORE} 0 40 0 0 0.2 0.2 {}
-T {MB1, MB2A-D W 35 L 2: 70 um2 each for an offset near 1 % of gm, run at MR's gm/Id (about 14 /V) so gm1 follows 1/RS} 0 65 0 0 0.2 0.2 {}
-T {K = 4, RS one unit of the RQ resistor (1.43 kohm, about 66 mV): gm1 x RQ holds over process and temperature} 0 90 0 0 0.2 0.2 {}
+T {MB1, MB2A-D W 35 L 0.5: W/L 70 puts MB1 near MR's gm/Id at every corner, so gm1 x RS stays within 5 % of tt} 0 65 0 0 0.2 0.2 {}
+T {K = 4, RS one unit of the RQ resistor beside two in series (0.95 kohm, about 57 mV): gm1 x RQ holds over process and temperature} 0 90 0 0 0.2 0.2 {}
 N 20 -410 20 -280 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MB1 L=2 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MB1 L=0.5 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=bMB1 lab=vss}
 N -20 -320 20 -320 {}
 N -20 -320 -20 -250 {}
@@ -60,22 +60,22 @@ C {devices/lab_pin.sym} 20 -350 0 1 {name=l4 lab=vgn}
 N 320 -410 320 -380 {}
 N 320 -380 320 -300 {}
 N 320 -300 680 -300 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -250 0 0 {name=MB2A L=2 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -250 0 0 {name=MB2A L=0.5 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=bMB2A lab=vss}
 N 320 -280 320 -300 {}
 N 280 -250 280 -190 {}
 N 320 -220 320 -160 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 -250 0 0 {name=MB2B L=2 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -250 0 0 {name=MB2B L=0.5 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 440 -250 0 1 {name=bMB2B lab=vss}
 N 440 -280 440 -300 {}
 N 400 -250 400 -190 {}
 N 440 -220 440 -160 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -250 0 0 {name=MB2C L=2 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -250 0 0 {name=MB2C L=0.5 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 560 -250 0 1 {name=bMB2C lab=vss}
 N 560 -280 560 -300 {}
 N 520 -250 520 -190 {}
 N 560 -220 560 -160 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 -250 0 0 {name=MB2D L=2 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -250 0 0 {name=MB2D L=0.5 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 680 -250 0 1 {name=bMB2D lab=vss}
 N 680 -280 680 -300 {}
 N 640 -250 640 -190 {}
@@ -87,8 +87,17 @@ C {sky130_fd_pr/res_high_po.sym} 500 -100 0 0 {name=RS W=1.41 L=5 model=res_high
 C {devices/lab_pin.sym} 480 -100 0 0 {name=bRS lab=vss}
 N 500 -160 500 -130 {}
 N 500 -70 500 0 {}
+C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=RS2 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 220 0 0 {name=tRS2 lab=ns}
+C {devices/lab_pin.sym} 0 280 0 0 {name=eRS2 lab=rs1}
+C {devices/lab_pin.sym} -20 250 0 0 {name=bRS2 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 100 250 0 0 {name=RS3 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 220 0 0 {name=tRS3 lab=rs1}
+C {devices/lab_pin.sym} 100 280 0 0 {name=eRS3 lab=vss}
+C {devices/lab_pin.sym} 80 250 0 0 {name=bRS3 lab=vss}
+T {RS2-RS3: two units in series beside RS, so RS is 2/3 of a unit and gm1 is 1.5 x that of one unit} 0 320 0 0 0.2 0.2 {}
 T {REPLICA} 720 -560 0 0 0.2 0.2 {}
-T {MR 3 fingers of M1's kind: M1 runs at 16 x MR} 900 -130 0 0 0.2 0.2 {}
+T {MR 6 fingers of M1's kind (2.5 um): M1 runs at 16 x MR} 900 -130 0 0 0.2 0.2 {}
 T {MRC 3 fingers of M2's kind at M2's density: MR's drain follows M1's} 900 -260 0 0 0.2 0.2 {}
 N 720 -410 720 -340 {}
 N 840 -410 840 -340 {}
@@ -100,15 +109,15 @@ C {devices/lab_pin.sym} 860 -250 0 1 {name=bMRC lab=vss}
 N 860 -280 860 -340 {}
 C {devices/lab_pin.sym} 820 -250 0 0 {name=l7 lab=vcas}
 N 860 -220 860 -160 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -130 0 0 {name=MR L=0.15 W=15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -130 0 0 {name=MR L=0.15 W=15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 860 -130 0 1 {name=bMR lab=vss}
 N 820 -130 760 -130 {}
 N 760 -130 760 -340 {}
 N 860 -100 860 0 {}
 C {devices/lab_pin.sym} 860 -190 0 1 {name=l8 lab=nrd}
 T {CASCODE BIAS} 1300 -560 0 0 0.2 0.2 {}
-T {MCAS one finger of M2's kind over RCAS1-10 (10 units):} 1420 -300 0 0 0.2 0.2 {}
-T {vcas = Vgs(M2) + 10 I RS, so M1 and MR sit near 0.6 V} 1420 -280 0 0 0.2 0.2 {}
+T {MCAS one finger of M2's kind over RCAS1-9 (9 units):} 1420 -300 0 0 0.2 0.2 {}
+T {vcas = Vgs(M2) + 9 I Runit, so M1 and MR sit near 0.65 V} 1420 -280 0 0 0.2 0.2 {}
 N 1320 -410 1320 -280 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -250 0 0 {name=MCAS L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1320 -250 0 1 {name=bMCAS lab=vss}
@@ -119,7 +128,7 @@ C {devices/lab_pin.sym} 1400 -320 0 1 {name=l9 lab=vcas}
 N 1320 -220 1320 -205 {}
 N 1320 -205 1320 -190 {}
 C {devices/lab_pin.sym} 1320 -205 0 0 {name=l15 lab=ncas}
-T {MKR W 1 L 1: 1/20 of MSK} 2460 -250 0 0 0.2 0.2 {}
+T {MKR W 1 L 1: 1/22 of MSK} 2460 -250 0 0 0.2 0.2 {}
 N 2420 -410 2420 -280 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -250 0 0 {name=MKR L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 -250 0 1 {name=bMKR lab=vss}
@@ -130,7 +139,7 @@ C {devices/lab_pin.sym} 2500 -320 0 1 {name=l10 lab=vbsk}
 N 2420 -220 2420 0 {}
 T {START-UP} -420 -640 0 0 0.2 0.2 {}
 T {MSP L 10: weak pull-up, about 1 uA} -420 -610 0 0 0.2 0.2 {}
-T {MSD W 20 L 1: holds su low once the core runs (vgn 0.67 to 0.72 V)} -420 -150 0 0 0.2 0.2 {}
+T {MSD W 20 L 1: holds su low once the core runs (vgn 0.65 to 0.72 V)} -420 -150 0 0 0.2 0.2 {}
 T {MSU: kicks vgp low while su is high} -420 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -440 0 0 {name=MSP L=10 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -380 -440 0 1 {name=bMSP lab=vdd}
@@ -167,8 +176,6 @@ C {sky130_fd_pr/res_high_po.sym} 2020 -160 0 0 {name=RCAS8 W=1.41 L=5 model=res_
 C {devices/lab_pin.sym} 2000 -160 0 0 {name=bRCAS8 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2120 -160 0 0 {name=RCAS9 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -160 0 0 {name=bRCAS9 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2220 -160 0 0 {name=RCAS10 W=1.41 L=5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 -160 0 0 {name=bRCAS10 lab=vss}
 N 1320 -130 1420 -130 {}
 N 1420 -190 1520 -190 {}
 N 1520 -130 1620 -130 {}
@@ -177,9 +184,8 @@ N 1720 -130 1820 -130 {}
 N 1820 -190 1920 -190 {}
 N 1920 -130 2020 -130 {}
 N 2020 -190 2120 -190 {}
-N 2120 -130 2220 -130 {}
-N 2220 -190 2300 -190 {}
-N 2300 -190 2300 0 {}
+N 2120 -130 2300 -130 {}
+N 2300 -130 2300 0 {}
 C {devices/iopin.sym} -700 -450 0 0 {name=p6 lab=en}
 C {devices/iopin.sym} -700 -420 0 0 {name=p7 lab=en_n}
 T {POWER-DOWN} 2800 -640 0 0 0.2 0.2 {}
