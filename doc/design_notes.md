@@ -1054,3 +1054,59 @@ Before any change (`make noise-budget`, extracted and schematic):
 NF at 3.5 dB is F - 1 = 1.239, so ss_hot must lose 0.211 on the extracted core. The
 extraction adds 0.196 at ss_hot, nearly all of it on M1, M2 and the follower, where the wiring
 on the gate, the cascode node and drn loads the input and the tank.
+
+### Where the extraction adds noise
+
+To find where the extraction's 0.196 sits, we reran the noise budget at ss_hot on copies of the
+extracted netlist, each with the wiring capacitors of one net removed (or of one pair of nets,
+for a coupling). A net's share is F - 1 with all the wiring minus F - 1 without that net's
+capacitors. Each copy replaced `cells.spice` in the run folder of `signoff sim
+benches/records.toml noise_budget --corner ss_hot`, its `run.sp` was rerun by ngspice with the
+folder's `.spiceinit`, and `benches/records/noise_budget.py` read the result. The copies were not
+kept. The drawing before the noise work is commit 53c7388, run with today's noise budget deck and
+script. For the devices, the extracted AD, AS, PD and PS of every finger of M1, M2, MD and MSF
+were set to the schematic's values per finger, with the wiring kept.
+
+| Capacitance removed (extracted core, ss_hot) | 53c7388 | Today |
+|---|---|---|
+| g to vss and vdd | 0.052 | 0.049 |
+| g to src | 0.048 | 0.049 |
+| g to mid | 0.030 | 0.034 |
+| g, all | 0.124 | 0.121 |
+| rfin to vss and vdd (the bottom plate of Cdc) | 0.069 | 0.057 |
+| rfin, all | 0.071 | 0.059 |
+| src, all (nearly all of it to g) | 0.057 | 0.056 |
+| mid to vss and vdd | 0.009 | 0.007 |
+| mid to src | 0.006 | 0.005 |
+| mid, all | 0.050 | 0.049 |
+| drn to vss and vdd | 0.020 | 0.016 |
+| drn to vcas | 0.005 | 0.004 |
+| drn, all | 0.026 | 0.021 |
+| out, all (nearly all of it to drn) | 0.003 | 0.002 |
+| vcas, all | 0.009 | 0.007 |
+| vbn, all | 0.006 | 0.005 |
+| gmd, all | 0.003 | 0.002 |
+| vbsk, all | 0.000 | 0.000 |
+| All wiring capacitance | 0.210 | 0.185 |
+| Extracted AD, AS, PD and PS of M1, M2, MD and MSF | 0.011 | 0.008 |
+| F - 1, extracted | 1.450 | 1.197 |
+| F - 1, schematic | 1.254 | 1.028 |
+
+Today's drawing (b59ddf3) adds 0.169 on extraction. On both drawings nearly all of the share
+is on M1's input. The wiring from g to ground, to src and to mid adds to M1's own gate
+capacitance, and the bottom plate of Cdc puts 34 fF from rfin to vss in the match. The cascode
+node (mid, `xinput_mid` in the extraction), drn and the bias nets carry far less. Each share is
+taken with the rest of the wiring in place, so the shares add up to more than the total.
+Removing every wiring capacitor at once takes off 0.210 before the noise work and 0.185 today.
+The noise work took that 0.025 mostly from rfin and drn, while the gate's couplings to src and
+mid grew (19 to 24 fF and 6 to 9 fF).
+
+The extracted fingers of M1 carry 39.6 and 41.1 um² of drain and source area against the
+schematic's 34.8 and 36.3 um² (35.5 um² of source today), and M2, MD and MSF are drawn alike.
+That geometry adds 0.011 (0.008 today), M2 the most. Fingers also behave differently from the
+schematic's single instances (nf, nrd and nrs), which put in their place raise F - 1 by 0.011
+(0.002 today). In steps, the 0.196 is 0.214 of wiring (taken with the schematic's instances in
+place), less 0.011 from the four devices drawn as fingers and 0.006 left over. Today the 0.169
+is 0.187, less 0.002 and 0.016. What is left over is in the other extracted devices. With the
+schematic's instances for the four and no wiring, M1 runs at 2.87 mA today against 2.77 mA on
+the schematic, so it is likely in the bias, which we did not break down further.
