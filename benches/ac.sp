@@ -8,9 +8,11 @@ vsrc emf 0 dc 0 ac 1
 rsrc emf rf 50
 
 * RS REPLICA
-* RS is one unit of res_high_po 1.41 x 5 um. This copy, off the amplifier, gives
-* its value at the corner for gm1_rs.
+* RS is one res_high_po unit (1.41 x 5 um) beside two in series, as in lna_bias. This
+* copy, off the amplifier, gives its value at the corner for gm1_rs.
 xrs rs 0 0 sky130_fd_pr__res_high_po W=1.41 L=5
+xrs2 rs rs1 0 sky130_fd_pr__res_high_po W=1.41 L=5
+xrs3 rs1 0 0 sky130_fd_pr__res_high_po W=1.41 L=5
 vrs rs 0 0.1
 
 .control
