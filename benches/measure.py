@@ -30,7 +30,8 @@ SU_OFF = 0.2  # start-up gate at most this far up once the bias runs
 FAILED = {"gain_db": -100.0, "s11_db": 100.0, "gm1_rs": 0.0, "nf_db": 100.0, "mu_min": 0.0,
           "power_mw": 100.0, "gain_hl_db": -100.0, "s11_hl_db": 100.0, "step_db": 100.0,
           "nf_hl_db": 100.0, "mu_hl_min": 0.0, "power_hl_mw": 100.0, "settle_db": 100.0,
-          "gain_err_db": 100.0, "bias_pct": 100.0}
+          "gain_err_db": 100.0, "bias_pct": 100.0, "gain_err_long_db": 100.0,
+          "gain_err_short_db": 100.0, "bias_long_pct": 100.0, "bias_short_pct": 100.0}
 # Datasheet figures that no row judges, printed where their mode's guard fails
 for name in ("nf_2400_db", "nf_2480_db", "nf_hl_2400_db", "nf_hl_2480_db", "s12_db",
              "s12_hl_db"):
@@ -595,13 +596,18 @@ def bench_wake(folder):
     settled = inside(stops["settled"]) | inside(stops["settled_short"])
     failures = guard_failures({name: table[name][settled]
                                for name in POINT_COLUMNS + ["v_en", "v_vdig"]})
+    # Each wake's own figures go to the datasheet, the worse of the two to the rows
+    wakes = {"long": ("early", "settled"), "short": ("early_short", "settled_short")}
     if failures:
-        figures = failed("gain_err_db", "bias_pct")
+        figures = failed("gain_err_db", "bias_pct", *[f"gain_err_{wake}_db" for wake in wakes],
+                         *[f"bias_{wake}_pct" for wake in wakes])
     else:
-        wakes = (("early", "settled"), ("early_short", "settled_short"))
-        figures = {"gain_err_db": max(abs(gains[early] - gains[final]) for early, final in wakes),
-                   "bias_pct": 100 * max(abs(currents[early] / currents[final] - 1)
-                                         for early, final in wakes)}
+        figures = {}
+        for wake, (early, final) in wakes.items():
+            figures[f"gain_err_{wake}_db"] = abs(gains[early] - gains[final])
+            figures[f"bias_{wake}_pct"] = 100 * abs(currents[early] / currents[final] - 1)
+        figures["gain_err_db"] = max(figures[f"gain_err_{wake}_db"] for wake in wakes)
+        figures["bias_pct"] = max(figures[f"bias_{wake}_pct"] for wake in wakes)
 
     for mode, (start, stop) in offs.items():
         span = (time >= start) & (time <= stop)

@@ -632,6 +632,10 @@ def test_wake_figures_of_a_known_record(tmp_path):
     assert failures == []
     assert figures["gain_err_db"] == pytest.approx(0.3, abs=0.01)
     assert figures["bias_pct"] == pytest.approx(100 / 22, rel=1e-3)
+    assert figures["gain_err_long_db"] == pytest.approx(0.3, abs=0.01)
+    assert figures["gain_err_short_db"] == pytest.approx(0.1, abs=0.01)
+    assert figures["bias_long_pct"] == pytest.approx(100 / 22, rel=1e-3)
+    assert figures["bias_short_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["off_hg_ua"] == pytest.approx(0.3, rel=1e-6)
     assert figures["off_current_ua"] == pytest.approx(0.5, rel=1e-6)
 
@@ -654,6 +658,8 @@ def test_wake_of_an_amplifier_that_never_starts_fails(tmp_path):
     figures, failures = measure.bench_wake(folder)
     assert failures
     assert figures["gain_err_db"] == 100.0 and figures["bias_pct"] == 100.0
+    assert figures["gain_err_long_db"] == 100.0 and figures["gain_err_short_db"] == 100.0
+    assert figures["bias_long_pct"] == 100.0 and figures["bias_short_pct"] == 100.0
 
 
 def test_wake_en_that_never_rises_again_is_an_error(tmp_path):
@@ -683,7 +689,8 @@ def test_wake_command_prints_its_figures(tmp_path):
     result = run_command(wake_record(tmp_path / "wake.txt"), "wake")
     assert result.returncode == 0
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert {"gain_err_db", "bias_pct", "off_current_ua"} <= set(names)
+    assert {"gain_err_db", "bias_pct", "off_current_ua", "gain_err_long_db", "gain_err_short_db",
+            "bias_long_pct", "bias_short_pct"} <= set(names)
 
 
 # START-UP
