@@ -95,7 +95,7 @@ C {sky130_fd_pr/res_high_po.sym} 100 250 0 0 {name=RS3 W=1.41 L=5 model=res_high
 C {devices/lab_pin.sym} 100 220 0 0 {name=tRS3 lab=rs1}
 C {devices/lab_pin.sym} 100 280 0 0 {name=eRS3 lab=vss}
 C {devices/lab_pin.sym} 80 250 0 0 {name=bRS3 lab=vss}
-T {RS2-RS3: two units in series beside RS, so RS is 2/3 of a unit and gm1 is 1.5 x that of one unit} 0 320 0 0 0.2 0.2 {}
+T {RS2-RS3: two units in series beside RS, so RS is 2/3 of a unit and gm1 12.7 % above the L 2 core on one unit} 0 320 0 0 0.2 0.2 {}
 T {REPLICA} 720 -560 0 0 0.2 0.2 {}
 T {MR 6 fingers of M1's kind (2.5 um): M1 runs at 16 x MR} 900 -130 0 0 0.2 0.2 {}
 T {MRC 3 fingers of M2's kind at M2's density: MR's drain follows M1's} 900 -260 0 0 0.2 0.2 {}

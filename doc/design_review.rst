@@ -5,8 +5,9 @@ The plan was worked through by hand before design work, with concrete cases at t
 corner, real loads and parasitics. Each fault below was shown by its failing case. The plan
 carries every fix, and no limit of the specification was eased. The last column names the
 test or run that covers the finding now, and what is still to come. Rows R12 to R17 come from
-a second review of the bias after the first build had been measured at every corner, and rows
-R18 to R21 from a third review of the two modes and their control block.
+a second review of the bias after the first build had been measured at every corner, rows
+R18 to R21 from a third review of the two modes and their control block, and rows R22 to R25
+from a fourth review of the noise at the hot corners, the power-down and the macro.
 
 .. list-table::
    :header-rows: 1
@@ -196,3 +197,50 @@ R18 to R21 from a third review of the two modes and their control block.
        against a reference of the rules (row logic_bench). The planted fault
        `tests/faults/dwell_one_sided.patch` leaves HL on the first low request once HL has
        lasted 16 cycles, and logic_bench catches it (19713 failed checks).
+   * - R22
+     - lna_ctrl clocks at 16 MHz while the amplifier receives, and its harmonics 150 to 155 fall
+       at 2.400 to 2.480 GHz. About 20 uA a harmonic through a shared ground pin of about 1 nH
+       puts about 0.3 mV on the core's vss, about -75 dBm referred to the input, 30 dB over a
+       2 MHz channel's noise floor. Every bench has an ideal ground, so none would show it.
+     - serious
+     - lna_ctrl sits in a deep n-well with a ground of its own (vssd), on the far side of the
+       core from rfin, with its clock nets away from drn and out. A spur record of the
+       extracted macro puts 1 nH and 0.5 ohm in each supply and ground pin, against a budget
+       of -110 dBm referred to the input.
+     - Not covered yet. It comes with the macro, whose LVS keeps vssd apart from vss and whose
+       spur record measures the spurs. Today lna_ctrl and the core are separate blocks, and no
+       run here has a ground with inductance.
+   * - R23
+     - From the schematic's F - 1 of 1.254 at ss_hot, RG at 2 ohm and an extraction share of
+       0.08 still give 3.55 dB. Raising M1's current alone moves gm1·RS out of its window at
+       four corners and takes 0.6 to 1.1 dB off the follower-limited HG IIP3 at ss_cold.
+     - serious
+     - The target is 3.5 dB at every corner. RG falls to 1.72 ohm with 96 fingers of 2.5 um,
+       gm1 rises 12.7 % through RS (two thirds of a unit) with the core's devices at L 0.5, so
+       the whole bias scales and gm1·RS holds, the follower's sink is trimmed with it, and HG power is held to 8.5 mW at tt.
+     - The nf_margin row of our own (at most 3.5 dB, every corner: 3.42 dB at ss_hot), the
+       gm1_rs window centred on the new tt figure (0.954 to 1.008 of it over the corners),
+       iip3_margin (-8.43 dBm at ss_hot, the worst corner) and power (8.17 mW), all from
+       ``signoff run signoff/ilmatch.toml``. ``make noise-budget`` gives each device's share
+       before and after, and the design notes give each net's share of the extraction.
+   * - R24
+     - With the 64-cycle start-up hold rerun after each rise of en, hl stays 0 for about 4.2 us
+       of every receive slot although the bias settles in 2 us. A -15 dBm blocker then
+       compresses the start of every slot, and ready also waits 4.2 us.
+     - serious
+     - After each rise of en, hl and ready wait 32 cycles (2 us, the wake budget). The 64
+       cycles after the release of reset stay, and the later of the two holds.
+     - The logic bench's wake cases, where hl rises exactly 32 cycles after en, and the planted
+       fault ``tests/faults/wake_hold_once.patch`` (the hold run only once after reset), which
+       logic_bench catches. The wake bench shows the gain within 0.009 dB of settled 2 us
+       after en rises at every corner (wake_settle), after 50 us and after 1 us off.
+   * - R25
+     - With en low and the clock running, the 28 flops and the clock tree of lna_ctrl take about
+       1.1 pJ a cycle, about 18 uW or 10 uA on vdig, against the 1 uA of the core's off state.
+     - moderate
+     - The counters and mode flops run on a clock gated by the kit's dlclkp, open only while a
+       count runs or an input differs from the state. A row of our own holds vdig's current
+       with en low and the clock running to 2 uA at tt.
+     - Not covered yet. It comes with the macro, whose extracted netlist that row will judge.
+       Today lna_ctrl's clock is not gated, and the core's own off current (off_current, at
+       most 0.06 uA over the corners) leaves vdig out.

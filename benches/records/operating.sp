@@ -8,6 +8,8 @@ vsrc emf 0 dc 0
 rsrc emf rf 50
 
 xrs rs 0 0 sky130_fd_pr__res_high_po W=1.41 L=5
+xrs2 rs rs1 0 sky130_fd_pr__res_high_po W=1.41 L=5
+xrs3 rs1 0 0 sky130_fd_pr__res_high_po W=1.41 L=5
 vrs rs 0 0.1
 
 .control

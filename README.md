@@ -34,7 +34,8 @@ receive slots, and `lna_ctrl` then lowers `en`, `hl` and `ready` together. After
                                 |   RB from vbn          +----------------------- src --|-- Ls 0.7 nH -- vss
                                 |   vcasd filter from vcas                       Ct, RQ             |
                                 |   lna_bias: beta multiplier, start-up, MR, vcas leg, MKR          |
-                                |   lna_mode: hl_n, vbst, gmd = vcasd in HL, vss in HG  <---- hl ---|-- hl <-- lna_ctrl <-- clk, rst_n, hl_req (radio)
+                                |   lna_mode: hl_n, vbst, gmd = vcasd in HL, vss in HG  <---- hl ---|-- hl <--+
+                                |   en_n: bias, start-up and sinks held off while en is 0 <-- en ---|-- en <--+-- lna_ctrl <-- clk, rst_n, rx_en, hl_req (radio)
                                 |   lna_follower: MSF gate on drn, MSK, boost MSK2/MNW ------ out --|--> mixer, 150 fF
                                 +-------------------------------------------------------------------+
 ```

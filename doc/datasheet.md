@@ -5,7 +5,8 @@ microcontroller. It is an inductively degenerated common-source cascode whose in
 biased by a constant-gm beta multiplier referenced to res_high_po, so gm1 and the input
 resistance hold as the transistors move with process, supply and temperature. A source follower
 drives the mixer's 150 fF input. The gate, source and load coils are off the core, with a Q of
-10. The amplifier is on whenever the supply is up.
+10. The amplifier is on while its pin `en` is high. With en low its bias is held off and it
+draws leakage only, and it wakes within 2 us of en rising.
 
 The pin `hl` selects one of two modes. High gain (HG, hl = 0) is the mode of the
 specification's rows. High linearity (HL, hl = 1) is for strong blockers: a dump cascode MD
@@ -23,6 +24,7 @@ match and gm1 stay where they are.
                                 |   vcasd filter from vcas                       Ct, RQ             |
                                 |   lna_bias: beta multiplier, start-up, MR, vcas leg, MKR          |
                                 |   lna_mode: hl_n, vbst, gmd = vcasd in HL, vss in HG  <---- hl ---|-- hl
+                                |   en_n: bias, start-up and sinks held off while en is 0 <-- en ---|-- en
                                 |   lna_follower: MSF gate on drn, MSK, boost MSK2/MNW ------ out --|--> mixer, 150 fF
                                 +-------------------------------------------------------------------+
 ```
@@ -41,6 +43,7 @@ give. It is placed on the board netlist in series at rfin.
 | drn | analog | the cascode's drain, Ld to vdd |
 | out | output | the mixer input, 150 fF |
 | hl | input | mode: 0 for HG, 1 for HL, from lna_ctrl's buf_2 at vdig |
+| en | input | enable: 1 on, 0 off, from lna_ctrl's buf_2 at vdig |
 
 ## Operating conditions
 
@@ -53,15 +56,47 @@ give. It is placed on the board netlist in series at rfin.
 | Lg, Ls, Ld (Q 10 at 2.44 GHz) | | 8.0, 0.7, 3.4 nH | |
 | hl, low (HG) | 0 | | 0.1·vdig |
 | hl, high (HL) | 0.9·vdig | | vdig (1.71 to 1.89 V) |
+| en, low (off) | 0 | | 0.1·vdig |
+| en, high (on) | 0.9·vdig | | vdig (1.71 to 1.89 V) |
 
 The five corners are tt (1.80 V, 27 C), ss_cold and ss_hot (slow transistors, high resistors
 and MIM, 1.71 V, -40 and 85 C), ff_cold (fast, low passives, 1.89 V, -40 C) and ff_hot (fast,
 low passives, 1.71 V, 85 C).
 
-The small-signal benches drive hl to 0 V or to vdd through 2 kohm with 100 ps edges, and the
-mode bench drives it from lna_ctrl through the PDK's buf_2 on vdig. Levels between the rails
-are not characterised. The gain settles within 0.1 dB of its new
+The small-signal benches drive hl to 0 V or to vdd through 2 kohm with 100 ps edges and hold
+en at vdd through 2 kohm, and the mode bench drives both from lna_ctrl through the PDK's buf_2
+on vdig. Levels between the rails are not characterised. The gain settles within 0.1 dB of its new
 value 0.5 us after hl changes.
+
+## Power-down
+
+While en is low the bias is held off: vgp is pulled to vdd, vgn, vbn and vbsk to vss, the
+start-up branch is disabled, and M1, the follower and the bias mirror carry leakage only, in
+either mode. When en rises the switches open together and the start-up branch kicks the bias
+once, as it does after a supply ramp. hl may sit at either level while en is low (lna_ctrl holds
+it at 0).
+
+The wake bench ramps vdd with en low, keeps the amplifier off for 50 us (hl high for part of
+it), raises en, lowers it after 9 us and raises it again after 1 us off, when the bias is only
+partly discharged. en and hl come from the PDK's buf_2 on vdig with 1 ns edges. The gain of a
+2.44 GHz tone is taken over ten cycles from 2 us after each rise of en and against the settled
+gain before en falls and at the end of the run. The off current is the mean supply current
+(the core's pin and Ld) over 10 us with en low.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Supply current with en low, hl 0 | 1.3 nA | 0.7 nA | 2.7 nA | 0.8 nA | 58.9 nA |
+| Supply current with en low, hl 1 | 1.1 nA | 0.6 nA | 1.5 nA | 2.5 nA | 9.1 nA |
+| Gain 2 us after en rises, 50 us off, against settled | 0.004 dB | 0.003 dB | 0.003 dB | 0.008 dB | 0.001 dB |
+| Gain 2 us after en rises, 1 us off, against settled | 0.003 dB | 0.001 dB | 0.002 dB | 0.008 dB | 0.005 dB |
+| M1's current 2 us after en rises, 50 us off, against settled | 0.10 % | 0.05 % | 0.06 % | 0.15 % | 0.00 % |
+| M1's current 2 us after en rises, 1 us off, against settled | 0.04 % | 0.11 % | 0.06 % | 0.10 % | 0.10 % |
+
+These are from `signoff sim signoff/ilmatch.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`
+on the extracted core. The rows wake_settle (at most 0.5 dB), wake_bias (at most 5 %) and
+off_current (at most 1 uA) of our own judge the worse wake and the larger off current at
+every corner in `signoff run signoff/ilmatch.toml`. lna_ctrl's own current on vdig is not in
+these figures.
 
 ## Control block
 
@@ -108,6 +143,17 @@ The timing is from the logic bench (`signoff sim signoff/ilmatch.toml logic --co
 Icarus, RTL), which also makes 102,291 checks against a reference of these rules with no
 failure, and whose reset test finds no unknown output.
 
+### Power-up and reset
+
+vdd and vdig may come up in either order, and the core starts from a ramp of vdd with en high
+or low. lna_ctrl cannot see vdd, so rst_n must be released only once vdd is within its range.
+The 64 cycles of hold after the release then cover the bias, which settles within 2 us of a
+10 us ramp (startup row). If rst_n is released earlier, the hold can run out while vdd is
+still down, and ready then rises before the amplifier is biased and stays high, because only
+a change of hl or a fall of en lowers it. In that case the radio must lower rx_en and raise it
+again once vdd is good. The core's start-up then kicks the bias once more, and ready rises
+after the 2 us wake.
+
 The block was taken through the stock OpenROAD flow on sky130hd and timed in OpenSTA on the
 routed netlist with its parasitics and a 5 % derate (`signoff sim signoff/ilmatch.toml flow
 --corner tt`):
@@ -126,18 +172,19 @@ on vdig driving the extracted core, at every corner. With vdig at 1.89 V and vdd
 sits 0.2 V above the core's supply, and with vdig at 1.71 V and vdd at 1.89 V it sits 0.14 V
 under it. Both are safe, because hl reaches only gates.
 
-| Corner | vdd / vdig | HG gain | HL gain | Settling | Core current HG / HL | ready |
-|---|---|---|---|---|---|---|
-| tt | 1.80 / 1.80 V | 18.41 dB | 12.46 dB | 0.007 dB | 1.61 / 3.34 mA | settled |
-| ss_cold | 1.71 / 1.89 V | 17.57 dB | 11.89 dB | 0.086 dB | 1.10 / 2.28 mA | settled |
-| ss_hot | 1.71 / 1.89 V | 18.06 dB | 12.34 dB | 0.007 dB | 1.51 / 3.15 mA | settled |
-| ff_cold | 1.89 / 1.71 V | 18.74 dB | 12.59 dB | 0.004 dB | 1.66 / 3.51 mA | settled |
-| ff_hot | 1.71 / 1.89 V | 18.13 dB | 11.97 dB | 0.001 dB | 2.17 / 4.66 mA | settled |
+| Corner | vdd / vdig | HG gain | HL gain | Settling | Core current HG / HL | ready | en |
+|---|---|---|---|---|---|---|---|
+| tt | 1.80 / 1.80 V | 19.34 dB | 13.25 dB | 0.007 dB | 1.75 / 3.88 mA | settled | followed rx_en |
+| ss_cold | 1.71 / 1.89 V | 18.62 dB | 12.83 dB | 0.027 dB | 1.27 / 2.83 mA | settled | followed rx_en |
+| ss_hot | 1.71 / 1.89 V | 18.87 dB | 13.11 dB | 0.001 dB | 1.60 / 3.60 mA | settled | followed rx_en |
+| ff_cold | 1.89 / 1.71 V | 19.50 dB | 13.05 dB | 0.005 dB | 1.84 / 4.08 mA | settled | followed rx_en |
+| ff_hot | 1.71 / 1.89 V | 19.01 dB | 12.67 dB | 0.001 dB | 2.11 / 4.83 mA | settled | followed rx_en |
 
-These are from `signoff run signoff/ilmatch.toml` (`.ci/run` on a clean clone), on the
-extracted core. The
-settling is the gain 0.5 us after hl changes against its settled value, the larger of the
-two changes, and "settled" means ready was high only with the gain settled (mode_ready).
+These are from `signoff run signoff/ilmatch.toml`, on the extracted core. rx_en is high from
+the start. The settling is the gain 0.5 us after hl changes against its settled value, the
+larger of the two changes, "settled" means ready was high only with the gain settled
+(mode_ready), and "followed rx_en" means en stayed low until the release of reset, rose before
+hl and stayed over 0.9·vdig (mode_en). The core current is the core's supply pin without Ld.
 
 ![Output and hl through a mode change at tt and ss_cold](mode_change.png)
 

@@ -1052,8 +1052,8 @@ Before any change (`make noise-budget`, extracted and schematic):
 | NF | 2.83 dB | 3.01 dB | 3.53 dB | 3.89 dB |
 
 NF at 3.5 dB is F - 1 = 1.239, so ss_hot must lose 0.211 on the extracted core. The
-extraction adds 0.196 at ss_hot, nearly all of it on M1, M2 and the follower, where the wiring
-on the gate, the cascode node and drn loads the input and the tank.
+extraction adds 0.196 at ss_hot. In the budget it shows on M1, M2 and the follower, whose
+output noise grows as the wiring loads the input, and the next table finds the nets.
 
 ### Where the extraction adds noise
 
