@@ -96,18 +96,18 @@ of the extracted core at each corner. Worst means the worst of the five corners.
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| function_tt, transient gain from power-up | at least 11 dB | 18.42 dB | | met |
-| function, every corner | at least 11 dB | 18.42 dB | 17.59 dB (ss_cold) | met |
-| gain at 2.44 GHz | at least 11 dB | 18.43 dB | 17.62 dB (ss_cold) | met |
-| gain over mismatch | at least 11 dB | | 18.00 dB (sample 3) | met |
-| gain spread over corners and mismatch | at most 3 dB | | 1.15 dB | met |
-| S11, 2.40 to 2.48 GHz | at most -10 dB | -24.0 dB | -18.2 dB (ss_cold) | met |
-| noise figure at 2.44 GHz | at most 4.5 dB | 3.01 dB | 3.89 dB (ss_hot) | met |
+| function_tt, transient gain from power-up | at least 11 dB | 19.34 dB | | met |
+| function, every corner | at least 11 dB | 19.34 dB | 18.62 dB (ss_cold) | met |
+| gain at 2.44 GHz | at least 11 dB | 19.36 dB | 18.68 dB (ss_cold) | met |
+| gain over mismatch | at least 11 dB | | 19.10 dB (sample 20) | met |
+| gain spread over corners and mismatch | at most 3 dB | | 0.99 dB | met |
+| S11, 2.40 to 2.48 GHz | at most -10 dB | -21.3 dB | -16.8 dB (ss_cold) | met |
+| noise figure at 2.44 GHz | at most 4.5 dB | 2.60 dB | 3.42 dB (ss_hot) | met |
 | bias settling 2 us after a 10 us ramp | at most 5 % | under 0.001 % | under 0.001 % | met |
 | stability, least mu from 0.1 to 20 GHz | at least 1 | 1.32 | 1.23 (ss_hot) | met |
-| power at typical | at most 10 mW | 6.96 mW | | met |
-| IIP3, two tones (model) | at least -10 dBm | -4.35 dBm | -7.50 dBm (ss_cold) | met |
-| model gain against transistors (model and extracted) | at most 1 dB | 0.05 dB | 0.07 dB (ff_cold) | met |
+| power at typical | at most 10 mW | 8.17 mW | | met |
+| IIP3, two tones (model) | at least -10 dBm | -6.00 dBm | -8.43 dBm (ss_hot) | met |
+| model gain against transistors (model and extracted) | at most 1 dB | 0.08 dB | 0.08 dB (tt) | met |
 
 ## Modes
 
@@ -117,29 +117,28 @@ model of the amplifier's gain and its reset test in Icarus (`logic` bench: 102,2
 failure, no unknown output), and the stock OpenROAD flow on sky130hd (`flow` bench: setup
 slack 42.34 ns slow and 43.25 ns fast, hold slack 0.624 and 0.118 ns, no routing violation,
 106 cells, the same from run to run). These figures are from `signoff sim
-signoff/ilmatch.toml logic` and `flow`. The
-mode bench runs the whole circuit with `lna_ctrl` in Icarus (d_cosim), its hl through the
-PDK's buf_2 on the digital rail vdig, at every corner: HL gain 11.89 dB at worst (ss_cold),
-settling 0.086 dB at worst, and ready high only with the gain settled (mode_ready), from the
-clean-clone run of `.ci/run` on the extracted core. The datasheet gives the block's
-timing.
+signoff/ilmatch.toml logic` and `flow`. The mode bench runs the whole circuit with `lna_ctrl`
+in Icarus (d_cosim), its hl and en through the PDK's buf_2 on the digital rail vdig, at every
+corner: HL gain 12.67 dB at worst (ff_hot), settling 0.027 dB at worst (ss_cold), ready high
+only with the gain settled (mode_ready), and en following rx_en (mode_en), from `signoff run
+signoff/ilmatch.toml` on the extracted core. The datasheet gives the block's timing.
 
 Rows of our own judge HL, and one holds HG's IIP3 with margin, in the same run:
 
 | Figure | Row | Limit | HG, tt | HG, worst | HL, tt | HL, worst |
 |---|---|---|---|---|---|---|
-| gain at 2.44 GHz | gain_hl | at least 11 dB | 18.43 dB | 17.62 dB (ss_cold) | 12.46 dB | 11.92 dB (ss_cold) |
-| gain step, HG minus HL | gain_step | 5.5 to 6.5 dB | | | 5.97 dB | 5.70 (ss_cold) to 6.16 dB (ff_hot) |
-| gain step over mismatch | gain_step_mismatch | 5.5 to 6.5 dB | | | | 5.81 to 6.08 dB |
-| S11, 2.40 to 2.48 GHz | s11_hl | at most -10 dB | -24.0 dB | -18.2 dB (ss_cold) | -21.2 dB | -15.5 dB (ff_cold) |
-| noise figure | nf_hl | at most 8 dB | 3.01 dB | 3.89 dB (ss_hot) | 5.13 dB | 6.34 dB (ss_hot) |
-| stability, least mu | mu_hl | at least 1 | 1.32 | 1.23 (ss_hot) | 1.40 | 1.33 (ss_cold) |
-| power at tt | power_hl | at most 10 mW | 6.96 mW | | 8.10 mW | |
-| transient gain, mode bench with lna_ctrl | function_hl | at least 11 dB | | | 12.46 dB | 11.89 dB (ss_cold) |
-| gain 0.5 us after hl changes, against settled | mode_settle | at most 0.5 dB | | | 0.007 dB | 0.086 dB (ss_cold) |
-| IIP3, two tones (model) | iip3_margin, iip3_hl | at least -8.5 dBm, at least -5 dBm | -4.35 dBm | -7.50 dBm (ss_cold) | -1.35 dBm | -4.41 dBm (ff_cold) |
-| model gain against transistors | model_gain_hl | at most 1 dB | 0.05 dB | 0.07 dB (ff_cold) | 0.19 dB | 0.21 dB (ff_cold) |
-| model NF against transistors | model_nf, model_nf_hl | at most 0.5 dB | 0.19 dB | 0.26 dB (ss_hot) | 0.20 dB | 0.25 dB (ss_hot) |
+| gain at 2.44 GHz | gain_hl | at least 11 dB | 19.36 dB | 18.68 dB (ss_cold) | 13.26 dB | 12.67 dB (ff_hot) |
+| gain step, HG minus HL | gain_step | 5.5 to 6.5 dB | | | 6.10 dB | 5.78 (ss_hot) to 6.45 dB (ff_cold) |
+| gain step over mismatch | gain_step_mismatch | 5.5 to 6.5 dB | | | | 6.00 to 6.24 dB |
+| S11, 2.40 to 2.48 GHz | s11_hl | at most -10 dB | -21.3 dB | -16.8 dB (ss_cold) | -20.9 dB | -16.4 dB (ff_cold) |
+| noise figure | nf_hl | at most 8 dB | 2.60 dB | 3.42 dB (ss_hot) | 4.70 dB | 5.91 dB (ss_hot) |
+| stability, least mu | mu_hl | at least 1 | 1.32 | 1.23 (ss_hot) | 1.42 | 1.35 (ss_hot) |
+| power at tt | power_hl | at most 10 mW | 8.17 mW | | 9.57 mW | |
+| transient gain, mode bench with lna_ctrl | function_hl | at least 11 dB | | | 13.25 dB | 12.67 dB (ff_hot) |
+| gain 0.5 us after hl changes, against settled | mode_settle | at most 0.5 dB | | | 0.007 dB | 0.027 dB (ss_cold) |
+| IIP3, two tones (model) | iip3_margin, iip3_hl | at least -8.5 dBm, at least -5 dBm | -6.00 dBm | -8.43 dBm (ss_hot) | -2.40 dBm | -3.59 dBm (ff_cold) |
+| model gain against transistors | model_gain_hl | at most 1 dB | 0.08 dB | 0.08 dB (tt) | 0.19 dB | 0.20 dB (ss_cold) |
+| model NF against transistors | model_nf, model_nf_hl | at most 0.5 dB | 0.18 dB | 0.24 dB (ss_hot) | 0.20 dB | 0.24 dB (ss_hot) |
 
 The HL goal of -3 dBm on the model's IIP3 (a stretch row) is missed at ss_cold (-3.93 dBm)
 and ff_cold (-4.41 dBm). The transistors' own two-tone in HL (`make linearity`, extracted)
@@ -151,10 +150,14 @@ Other rows of our own in the same run:
 
 | Row | Limit | tt | Range over the corners |
 |---|---|---|---|
-| gm1 times RS | 0.95 to 1.05 times tt (42.33 to 46.79) | 44.56 | 42.63 (ss_cold) to 46.22 (ss_hot) |
-| bias loop, return ratio at DC | at most 0.8 | 0.556 | 0.543 to 0.574 |
-| bias loop, peak return ratio | at most 0.9 | 0.556 | 0.543 to 0.574 |
+| gm1 times RS | 0.95 to 1.05 times tt (31.80 to 35.15) | 33.48 | 31.94 (ss_cold) to 33.74 (ff_cold) |
+| noise figure (nf_margin) | at most 3.5 dB | 2.60 dB | 1.85 (ff_cold) to 3.42 dB (ss_hot) |
+| bias loop, return ratio at DC | at most 0.8 | 0.484 | 0.478 to 0.488 |
+| bias loop, peak return ratio | at most 0.9 | 0.484 | 0.478 to 0.488 |
 | bias loop, phase margin | at least 45 degrees | 180 (never reaches 1) | 180 |
+| gain 2 us after en rises, against settled (wake_settle) | at most 0.5 dB | 0.004 dB | 0.003 to 0.008 dB (ff_cold) |
+| M1's current 2 us after en rises (wake_bias) | at most 5 % | 0.10 % | 0.06 to 0.15 % (ff_cold) |
+| supply current with en low (off_current) | at most 1 uA | 1.3 nA | 0.7 nA to 58.9 nA (ff_hot) |
 
 `signoff run signoff/ilmatch_core.toml` holds the drawn core to zero DRC errors in KLayout and
 Magic, an LVS match and the gain of the extracted core at every corner (gain_drawn, the same
@@ -164,8 +167,10 @@ figures as the gain row above). Both configurations end SIGNOFF PASS.
 
 The plot is made by `doc/plot_ac.py` (`make plots`) from the ac tables of that run.
 
-Stretch rows: S11 at most -15 dB is met at every corner (-18.2 dB worst), and NF at most 3.5 dB
-is missed at ss_hot (3.89 dB). Every open item is listed in `signoff/pending`, which CI prints.
+Stretch rows: S11 at most -15 dB is met at every corner (-16.8 dB worst, ss_cold), and NF at
+most 3.5 dB is met at every corner (3.42 dB worst, ss_hot). The gain stays above the 14 dB top
+of the spread goal at every corner, which the spread row allows. Every open item is listed in
+`signoff/pending`, which CI prints.
 The runs kept outside CI (the crossings, the operating points, the comparison with a fixed
 bias current and the linearity sweeps, `make records`) are in `doc/design_notes.md`.
 
@@ -206,13 +211,17 @@ ac bench.
   vcasd, and Cgmd beside it. The vcasd filter's five units continue the resistor row beside
   RCAS. MSK2 and MNW sit under MSK in a ring of their own, and Ccd and Cbsk in a row of MIMs
   under the bias.
+- The power-down switches and en's inverter sit in one row under the bias mirror, the PMOS
+  switch and the inverter's pfet in an n-well joined to the mirror's, and en enters at the
+  right-hand edge in metal4 beside hl.
 - The MIM arrays and the resistor array form one subcell, `ilmatch_passives`, placed above the
   transistors. Each of its nets ends on a labelled stub, and a channel of metal4 tracks
   between the two bands takes the nets to their stubs. src reaches Cex between Cex and Ccas,
   so it crosses over in metal5.
 
 The core measures 158 x 139.4 um. `signoff run signoff/ilmatch_core.toml` finds no DRC
-violation in either tool, matches 73 devices and 7 ports in LVS, and catches the planted
+violation in either tool, matches the core's 81 kit devices (56 once netgen merges parallel
+devices) and its 8 ports in LVS, and catches the planted
 fault (the cascode strap left out) in LVS. The ac bench on the extracted core meets gain_drawn
 at every corner. The extracted capacitances, and the coils set on the extracted core, are in
 the design notes, under "Drawn core" and "Drawn core with the modes".

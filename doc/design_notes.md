@@ -60,10 +60,12 @@ rules, so gm1 followed the core current and the bias widened the gain spread.
   corner and crossing (`make operating`, `make crossings`, schematic).
 - **gm1_rs.** The ac bench prints gm1 times RS. gm1 is taken as the stage uses it: the
   small-signal source current of M1 over its gate-source voltage at 1 MHz. It reads about
-  7 % below the model's gm (44.1 against 47.5 at tt, schematic), because M1's output
-  conductance acts through the cascode node, and that is the transconductance that sets
-  Re(Zin) and the gain. RS comes from a copy of the resistor unit on the bench. A row of our
-  own holds it within 0.95 to 1.05 times its figure at tt on the extracted core (44.56).
+  7 % below the model's gm (44.1 against 47.5 at tt, schematic, in the build before the noise
+  work), because M1's output conductance acts through the cascode node, and that is the
+  transconductance that sets Re(Zin) and the gain. RS comes from a copy of RS on the bench,
+  built as RS is. A row of our own holds it within 0.95 to 1.05 times its figure at tt on the
+  extracted core (44.56 before the noise work, 33.48 after it with RS at two thirds of a unit;
+  see Closing the budget).
 
 Three recorded attempts led to this bias, each judged on gm1 times RS (model gm, schematic,
 scratch decks) over the five corners:
@@ -74,8 +76,9 @@ scratch decks) over the five corners:
 | The same vcas leg at half the current density (two fingers each) | 0.943 to 1.053 | M1's drain sits 60 to 75 mV under MR's at every corner |
 | MR under MRC, vcas from MCAS over 8 resistor units | 0.965 to 1.037 (1 MHz figure 0.965 to 1.057) | kept, with 10 units and W 35 for the 1 MHz figure |
 
-The chosen bias reads 0.968 to 1.047 on the schematic and 0.957 to 1.037 on the extracted
-core (`signoff run signoff/ilmatch.toml`, gm1_rs row).
+The chosen bias read 0.968 to 1.047 on the schematic and 0.957 to 1.037 on the extracted
+core (`signoff run signoff/ilmatch.toml`, gm1_rs row), before the noise work moved MB to L 0.5
+and RS to two thirds of a unit; after it the extracted core reads 0.954 to 1.008.
 
 ### Against an ideal fixed current
 
@@ -87,12 +90,16 @@ with the coils set for the extracted core, which is why S11 reads high at ff_col
 
 | Corner | Gain, constant gm | Gain, fixed current | gm1·RS, constant gm | gm1·RS, fixed current |
 |---|---|---|---|---|
-| tt | 18.58 dB | 18.59 dB | 44.08 | 44.23 |
-| ss_cold | 18.57 dB | 20.19 dB | 42.69 | 55.92 |
-| ss_hot | 19.04 dB | 19.27 dB | 46.16 | 47.84 |
-| ff_cold | 18.32 dB | 18.29 dB | 44.78 | 44.57 |
-| ff_hot | 17.86 dB | 16.38 dB | 43.46 | 33.94 |
-| Span | 1.18 dB | 3.81 dB | 0.965 to 1.047 | 0.767 to 1.264 |
+| tt | 19.49 dB | 19.57 dB | 33.05 | 33.57 |
+| ss_cold | 19.53 dB | 20.84 dB | 31.88 | 40.41 |
+| ss_hot | 19.77 dB | 20.14 dB | 33.48 | 35.69 |
+| ff_cold | 19.13 dB | 19.06 dB | 32.94 | 32.48 |
+| ff_hot | 18.77 dB | 17.75 dB | 32.79 | 27.34 |
+| Span | 1.01 dB | 3.09 dB | 0.965 to 1.013 | 0.814 to 1.204 |
+
+These are from `make fixed-current` on the build with RS at two thirds of a unit and MB at
+L 0.5; gm1·RS is gm1 times RS as drawn (the ac bench's replica). The table before the noise
+work read 1.18 dB against 3.81 dB, and 0.965 to 1.047 against 0.767 to 1.264.
 
 The constant-gm bias now narrows the corner spread to a third of the fixed current's. The first
 build's bias had widened it (3.30 dB against 2.56 dB).
@@ -1110,3 +1117,86 @@ place), less 0.011 from the four devices drawn as fingers and 0.006 left over. T
 is 0.187, less 0.002 and 0.016. What is left over is in the other extracted devices. With the
 schematic's instances for the four and no wiring, M1 runs at 2.87 mA today against 2.77 mA on
 the schematic, so it is likely in the bias, which we did not break down further.
+
+### Closing the budget
+
+We took the noise factor down in two steps, and with it the bias scaled as a whole.
+
+- **Gate resistance.** M1 is drawn as two rows of 48 fingers of 2.5 um, one over the other,
+  which share a middle gate bar, so every finger is contacted at both ends. A finger is
+  803 ohm of poly over 12 (67 ohm) and 98 ohm for its two contacted ends in parallel, and the
+  96 fingers give (67 + 98)/96 = 1.72 ohm, against 4.8 ohm for 48 fingers of 5 um. RG's share
+  at ss_hot falls from 0.119 to 0.043 (`make noise-budget`, table below). MR follows M1 as six of its fingers.
+- **gm1 through RS.** RS is now one resistor unit beside two in series, two thirds of a unit,
+  and the core's MB1 and MB2 are L 0.5 at W 35 in place of L 2. M1 runs at 2.87 mA and
+  37.5 mS at tt on the schematic (`make operating`). gm1 times one resistor unit rose from
+  44.56 to 50.22 at tt on the extracted core, 12.7 % (`signoff run signoff/ilmatch.toml`,
+  before and after). The ac bench's RS replica is now built like RS, so gm1_rs reads 33.48 at
+  tt, and the row's window is 0.95 to 1.05 times that (31.80 to 35.15).
+- **The legs that follow the bias.** The mirror's unit current rose from 48.3 to 60.1 uA at
+  tt. The vcas leg lost one of its ten resistor units, so its resistors drop 0.77 V against
+  0.69 V before, and M1's drain sits at 0.72 V at tt. MSK went from 26 to 22 fingers against
+  the larger reference, and the follower runs at 1.26 mA at tt and 0.94 mA at ss_cold, above
+  the 0.7 mA of the linearity budget (`make operating`, schematic).
+
+The noise budget after the changes (`make noise-budget`, on the build of the table below):
+
+| Group | tt, schematic | tt, extracted | ss_hot, schematic | ss_hot, extracted |
+|---|---|---|---|---|
+| M1 | 0.223 | 0.260 | 0.331 | 0.417 |
+| M2 | 0.052 | 0.066 | 0.097 | 0.127 |
+| MD | 0.000 | 0.000 | 0.001 | 0.000 |
+| MSF | 0.044 | 0.052 | 0.072 | 0.101 |
+| MSK | 0.011 | 0.013 | 0.015 | 0.021 |
+| RG | 0.036 | 0.036 | 0.043 | 0.043 |
+| Lg | 0.254 | 0.254 | 0.303 | 0.303 |
+| Ls | 0.018 | 0.013 | 0.022 | 0.015 |
+| Ld | 0.025 | 0.027 | 0.036 | 0.042 |
+| RQ | 0.063 | 0.070 | 0.081 | 0.094 |
+| RB | 0.024 | 0.029 | 0.027 | 0.035 |
+| the rest | 0.001 | 0.001 | 0.001 | 0.001 |
+| F - 1 | 0.750 | 0.819 | 1.028 | 1.197 |
+| NF | 2.43 dB | 2.60 dB | 3.07 dB | 3.42 dB |
+
+Against the table before any change, ss_hot on the extracted core lost 0.253: 0.076 from RG,
+0.085 from M1, 0.030 from M2, 0.022 from MSF and 0.021 from RQ, the rest from the smaller
+groups. Lg's share is unchanged, as its Q and the match are.
+
+After the changes (`signoff run signoff/ilmatch.toml`, extracted core):
+
+| Figure | Before | After | Limit |
+|---|---|---|---|
+| NF at ss_hot (nf_margin) | 3.89 dB | 3.42 dB | at most 3.5 dB |
+| NF at tt | 3.01 dB | 2.60 dB | |
+| gm1_rs over the corners, against tt | 0.957 to 1.037 | 0.954 to 1.008 | 0.95 to 1.05 |
+| Model IIP3, worst corner (iip3_margin) | -7.50 dBm (ss_cold) | -8.43 dBm (ss_hot) | at least -8.5 dBm |
+| HG power at tt | 6.96 mW | 8.17 mW | at most 8.5 mW (our own budget) |
+| HG gain at tt | 18.43 dB | 19.36 dB | |
+| Gain step, widest corner | 6.16 dB (ff_hot) | 6.45 dB (ff_cold) | 5.5 to 6.5 dB |
+
+NF is met at every corner, 3.42 dB at ss_hot, 3.50 dB there at 2.48 GHz. The margins that the
+work used up are on iip3_margin (0.07 dB at ss_hot) and on the gain step at ff_cold (0.05 dB
+under its top), and both are our own rows or the HL rows. The gain rose with gm1, so the gain
+spread's 14 dB top, a stretch row already missed, is missed by more (19.50 dB at ff_cold).
+
+At the crossings of the ranges (`make crossings`), every row of the specification holds, but
+gm1_rs reads 0.890 of tt at ss with low passives and 1.081 at ff with high passives, against
+0.943 and 1.062 before. We have not found why the spread at the crossings widened, and the
+item stays in `signoff/pending`.
+
+### Failures met in the noise work
+
+- **gm1_rs out of its window at ss_cold.** The first step kept the core at L 2 and put a string
+  of seven units in parallel with RS (RS 7/8 of a unit). NF at ss_hot fell to 3.44 dB and HG
+  power at tt was 8.36 mW, but gm1 times one unit read 44.63 at ss_cold against 49.46 at tt,
+  0.902 of it (`signoff sim signoff/ilmatch.toml noise ac power --corner tt,ss_hot,ss_cold`
+  on that build). With MB at L 0.5 (W/L 70) and RS at two thirds of a unit the ratio is
+  0.954.
+- **A replica one unit wide.** The ac bench still took RS as one resistor unit after RS
+  became two thirds of one, so gm1_rs read 50.22 and the row's comment named gm1 times RS.
+  The replica in the ac bench and in the operating and fixed-current records is now built as
+  RS is.
+- **Record decks without en.** The fixed-current record's stand-in core still had the old
+  ports of lna_mode and lna_follower, and ngspice stopped on "too few nodes". It now ties en
+  to the core's supply, and its stand-in bias has the new MR, the nine-unit vcas leg and the
+  mirror's tt current (60.05 uA a unit, `make operating`).
