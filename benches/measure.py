@@ -465,11 +465,17 @@ def bench_power(folder):
     return figures, failures
 
 
-def bench_mode(folder):
-    table = read_table(os.path.join(folder, "mode.txt"), MODE_COLUMNS + POINT_COLUMNS)
-    time = table["time"]
+def digital_record(folder, name, columns):
+    """A record whose pins come from lna_ctrl's buffers on vdig, with vdig up throughout."""
+    table = read_table(os.path.join(folder, name), columns + POINT_COLUMNS)
     if not np.all(table["v_vdig"] > 0):
-        raise ValueError("mode.txt: vdig is not up throughout the record")
+        raise ValueError(f"{name}: vdig is not up throughout the record")
+    return table
+
+
+def bench_mode(folder):
+    table = digital_record(folder, "mode.txt", MODE_COLUMNS)
+    time = table["time"]
     rail = {name: table[name] / table["v_vdig"]
             for name in ("v_hl", "v_en", "v_ready", "v_rst", "v_enable", "v_request")}
     if not np.all(rail["v_enable"] > READY_HIGH):
@@ -571,10 +577,8 @@ def wake_windows(time, en, hl):
 
 
 def bench_wake(folder):
-    table = read_table(os.path.join(folder, "wake.txt"), WAKE_COLUMNS + POINT_COLUMNS)
+    table = digital_record(folder, "wake.txt", WAKE_COLUMNS)
     time = table["time"]
-    if not np.all(table["v_vdig"] > 0):
-        raise ValueError("wake.txt: vdig is not up throughout the record")
     en = table["v_en"] / table["v_vdig"]
     hl = table["v_hl"] / table["v_vdig"]
     stops, offs = wake_windows(time, en, hl)
