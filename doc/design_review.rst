@@ -42,8 +42,9 @@ from a fourth review of the noise at the hot corners, the power-down and the mac
      - serious
      - The constant-gm core uses L of at least 0.5 um and at least 15 um² per device, and a
        PMOS mirror feeds the replica MR, a 1/16 slice of M1 (1/12 in the first build).
-     - gain_mismatch (20 samples, 1.0 dB range on the extracted core) and the gain_spread_db
-       goal (1.16 dB).
+     - gain_mismatch (20 samples, 19.10 to 19.67 dB on the extracted core) and the
+       gain_spread_db goal (0.99 dB over corners and mismatch), from ``signoff run
+       signoff/ilmatch.toml``.
    * - R4
      - A model current of g1 v + g3 v³ alone misses second-order mixing through Ls and the
        follower's clipping, so the model IIP3 reads 2 to 9 dB optimistic.
@@ -77,16 +78,19 @@ from a fourth review of the noise at the hot corners, the power-down and the mac
      - moderate
      - Qin is capped at 1.2, M1's IP3 is budgeted at -40 C, and MSF carries at least 0.7 mA at
        ss_cold.
-     - The iip3 row at every corner: -9.39 dBm on the model at ss_cold, and -9.86 dBm from
-       the transistors' two-tone there (``make linearity``). MSF carries 0.66 mA at ss_cold,
-       under the 0.7 mA of the fix, and the rows hold with it.
+     - The iip3 and iip3_margin rows at every corner: -8.06 dBm on the model at ss_cold and
+       -8.43 dBm at ss_hot, the worst corner (``signoff run signoff/ilmatch.toml``), and
+       -8.17 dBm from the transistors' two-tone at ss_cold (``make linearity``, extracted).
+       MSF carries 0.94 mA at ss_cold (``make operating``, schematic), above the 0.7 mA of
+       the fix.
    * - R8
      - RS and the MIM move together, so wT falls to 0.77 times at ss_hot and rises to 1.34
        times at ff_cold, and the old detuning rule allowed -7 dB of S11.
      - moderate
      - Qin is 1.2, Re(Zin) is budgeted at 41 to 63 ohm and the detuning rule is 1/(6 Qin).
-     - The s11 row at every corner (-17.1 dB worst on the extracted core), and ``make
-       crossings`` (-17.5 dB worst at the four crossings).
+     - The s11 row at every corner (-16.8 dB worst, ss_cold, on the extracted core, from
+       ``signoff run signoff/ilmatch.toml``), and ``make crossings`` (-16.6 dB worst at the
+       four crossings, extracted core, on this build).
    * - R9
      - A function bench that runs a 12 us ramp at a picosecond step takes 5 to 10 minutes per
        corner.
@@ -101,8 +105,9 @@ from a fourth review of the noise at the hot corners, the power-down and the mac
      - 5 um fingers contacted at both ends, and their resistance (4.4 ohm) in the core
        netlist, in both the noise and the match. The extracted simulation must keep it.
      - The nf and s11 rows. In the first build NF at ss_hot read 3.47 dB without RG,
-       3.82 dB with 4.4 ohm and 4.38 dB with 12 ohm. The drawn fingers give 4.8 ohm, which
-       sits on the board in series at rfin, and the extracted core reads 3.83 dB at ss_hot.
+       3.82 dB with 4.4 ohm and 4.38 dB with 12 ohm (design notes). The fingers are now 96 of
+       2.5 um contacted at both ends, 1.72 ohm, which sits on the board in series at rfin, and
+       the extracted core reads 3.42 dB at ss_hot (``signoff run signoff/ilmatch.toml``).
    * - R11
      - A model with noise from the coils and M1's drain alone reads about 1 dB optimistic
        (F 1.74 against 2.25 at tt), and no row compares its noise figure.

@@ -190,60 +190,123 @@ hl and stayed over 0.9·vdig (mode_en). The core current is the core's supply pi
 
 ## Electrical characteristics
 
-Every figure is from `signoff run signoff/ilmatch.toml`, made by `.ci/run` on a clean clone,
-on the extracted core (capacitance only), except where the source says model or records. Min
-and max are over the five corners, and the mismatch rows over 20 fixed-seed samples at tt. The
-model's figures come from its bench, which fits the model to block runs of the extracted core
-at the same corner. The transistors' two-tone and compression figures are from `make
-linearity` on the extracted core.
+Every figure is from `signoff run signoff/ilmatch.toml` on the extracted core (capacitance
+only), except where the source says model or records. Min and max are over the five corners,
+and the mismatch rows over 20 fixed-seed samples at tt. The model's figures come from its
+bench, which fits the model to block runs of the extracted core at the same corner. The
+transistors' two-tone and compression figures are from `make linearity` on the extracted core.
 
 ### High gain (hl = 0)
 
 | Parameter | Limit | Min | Typ (tt) | Max | Source |
 |---|---|---|---|---|---|
-| Gain 2·Vout/Vemf at 2.44 GHz | at least 11 dB | 17.62 dB (ss_cold) | 18.43 dB | 18.75 dB (ff_cold) | extracted, ac |
-| Gain, transient from power-up | at least 11 dB | 17.59 dB (ss_cold) | 18.42 dB | 18.73 dB (ff_cold) | extracted, function |
-| Gain over mismatch | at least 11 dB | 18.00 dB | | 18.76 dB | extracted, ac, 20 samples |
-| Gain spread, corners and mismatch | at most 3 dB | | | 1.15 dB | extracted |
-| S11, 2.40 to 2.48 GHz | at most -10 dB (stretch -15 dB) | -24.0 dB (tt) | -24.0 dB | -18.2 dB (ss_cold) | extracted, ac |
-| Noise figure at 2.44 GHz | at most 4.5 dB (stretch 3.5 dB) | 2.10 dB (ff_cold) | 3.01 dB | 3.89 dB (ss_hot) | extracted, noise |
-| IIP3, two tones | at least -10 dBm (own margin row -8.5 dBm) | -7.50 dBm (ss_cold) | -4.35 dBm | -3.66 dBm (ff_hot) | model |
-| IIP3, two tones | | -7.49 dBm (ss_cold) | -4.33 dBm | -4.33 dBm (tt) | extracted, records at tt, ss_cold, ff_cold |
-| Input 1 dB compression | | -17.9 dBm (ss_cold) | -14.9 dBm | -14.9 dBm (tt) | extracted, records at tt and ss_cold |
-| Power at tt | at most 10 mW | | 6.96 mW | | extracted, power |
-| Bias settling, 2 us after a 10 us ramp | at most 5 % | 0.00000003 % (ff_hot) | 0.00003 % | 0.0001 % (ff_cold) | extracted, startup |
-| Stability, least mu from 0.1 to 20 GHz | at least 1 | 1.23 (ss_hot) | 1.32 | 1.42 (ff_cold) | extracted, stability |
-| Model gain against transistors | at most 1 dB | 0.005 dB (ff_hot) | 0.05 dB | 0.07 dB (ff_cold) | model and extracted |
-| Model NF against transistors | at most 0.5 dB | 0.11 dB (ff_cold) | 0.19 dB | 0.26 dB (ss_hot) | model and extracted |
-| gm1 times RS | 42.33 to 46.79 | 42.63 (ss_cold) | 44.56 | 46.22 (ss_hot) | extracted, ac |
-| Bias loop return ratio, largest | at most 0.9 | 0.543 (ss_cold) | 0.556 | 0.574 (ff_hot) | extracted, loop |
+| Gain 2·Vout/Vemf at 2.44 GHz | at least 11 dB | 18.68 dB (ss_cold) | 19.36 dB | 19.50 dB (ff_cold) | extracted, ac |
+| Gain, transient from power-up | at least 11 dB | 18.62 dB (ss_cold) | 19.34 dB | 19.50 dB (ff_cold) | extracted, function |
+| Gain over mismatch | at least 11 dB | 19.10 dB | | 19.67 dB | extracted, ac, 20 samples |
+| Gain spread, corners and mismatch | at most 3 dB | | | 0.99 dB | extracted |
+| S11, 2.40 to 2.48 GHz | at most -10 dB (stretch -15 dB) | -21.8 dB (ff_hot) | -21.3 dB | -16.8 dB (ss_cold) | extracted, ac |
+| Noise figure at 2.44 GHz | at most 4.5 dB (stretch 3.5 dB) | 1.85 dB (ff_cold) | 2.60 dB | 3.42 dB (ss_hot) | extracted, noise |
+| IIP3, two tones | at least -10 dBm (own margin row -8.5 dBm) | -8.43 dBm (ss_hot) | -6.00 dBm | -4.82 dBm (ff_cold) | model |
+| IIP3, two tones | | -8.17 dBm (ss_cold) | -5.81 dBm | -4.65 dBm (ff_cold) | extracted, records at tt, ss_cold, ff_cold |
+| Input 1 dB compression | | -18.1 dBm (ss_cold) | -15.7 dBm | -15.7 dBm (tt) | extracted, records at tt and ss_cold |
+| Power at tt | at most 10 mW (own budget 8.5 mW) | | 8.17 mW | | extracted, power |
+| Bias settling, 2 us after a 10 us ramp | at most 5 % | 0.0000001 % (ff_cold) | 0.000001 % | 0.00003 % (ss_hot) | extracted, startup |
+| Stability, least mu from 0.1 to 20 GHz | at least 1 | 1.23 (ss_hot) | 1.32 | 1.44 (ff_cold) | extracted, stability |
+| Model gain against transistors | at most 1 dB | 0.02 dB (ff_cold) | 0.08 dB | 0.08 dB (tt, ff_hot) | model and extracted |
+| Model NF against transistors | at most 0.5 dB | 0.10 dB (ff_cold) | 0.18 dB | 0.24 dB (ss_hot) | model and extracted |
+| gm1 times RS | 31.80 to 35.15 | 31.94 (ss_cold) | 33.48 | 33.74 (ff_cold) | extracted, ac |
+| Bias loop return ratio, largest | at most 0.9 | 0.478 (ss_hot) | 0.484 | 0.488 (ff_hot) | extracted, loop |
+
+At each corner:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| S12 at 2.44 GHz | -56.6 dB | -57.6 dB | -57.6 dB | -58.3 dB | -55.5 dB | extracted, stability |
+| NF at 2.40 GHz | 2.57 dB | 2.36 dB | 3.35 dB | 1.84 dB | 2.76 dB | extracted, noise |
+| NF at 2.44 GHz | 2.60 dB | 2.41 dB | 3.42 dB | 1.85 dB | 2.78 dB | extracted, noise |
+| NF at 2.48 GHz | 2.64 dB | 2.47 dB | 3.50 dB | 1.86 dB | 2.80 dB | extracted, noise |
+| IIP3, two tones | -6.00 dBm | -8.06 dBm | -8.43 dBm | -4.82 dBm | -4.96 dBm | model |
+| Input 1 dB compression | -17.5 dBm | -18.5 dBm | -17.7 dBm | -17.5 dBm | -16.8 dBm | model |
+| Output impedance at 2.44 GHz | 43.9 + j3.8 ohm | 52.2 + j3.3 ohm | 55.9 + j1.1 ohm | 32.1 + j3.4 ohm | 41.2 + j2.0 ohm | extracted, stability |
+| out, DC level | 0.943 V | 0.803 V | 0.838 V | 1.066 V | 0.921 V | extracted, stability |
+| Supply current, core and Ld | 4.54 mA | 3.29 mA | 4.28 mA | 4.75 mA | 5.83 mA | extracted, power |
+| Power | 8.17 mW | 5.62 mW | 7.32 mW | 8.98 mW | 9.97 mW | extracted, power |
 
 ### High linearity (hl = 1)
 
 | Parameter | Limit | Min | Typ (tt) | Max | Source |
 |---|---|---|---|---|---|
-| Gain 2·Vout/Vemf at 2.44 GHz | at least 11 dB | 11.92 dB (ss_cold) | 12.46 dB | 12.60 dB (ff_cold) | extracted, ac |
-| Gain step, HG minus HL | 5.5 to 6.5 dB | 5.70 dB (ss_cold) | 5.97 dB | 6.16 dB (ff_hot) | extracted, ac |
-| Gain step over mismatch | 5.5 to 6.5 dB | 5.81 dB | | 6.08 dB | extracted, ac, 20 samples |
-| Gain, transient after lna_ctrl raises hl | at least 11 dB | 11.89 dB (ss_cold) | 12.46 dB | 12.59 dB (ff_cold) | extracted, mode |
-| Gain 0.5 us after hl changes, against settled | at most 0.5 dB | 0.001 dB (ff_hot) | 0.007 dB | 0.086 dB (ss_cold) | extracted, mode |
-| S11, 2.40 to 2.48 GHz | at most -10 dB | -21.2 dB (tt) | -21.2 dB | -15.5 dB (ff_cold) | extracted, ac |
-| Noise figure at 2.44 GHz | at most 8 dB | 3.84 dB (ff_cold) | 5.13 dB | 6.34 dB (ss_hot) | extracted, noise |
-| IIP3, two tones | at least -5 dBm (goal -3 dBm) | -4.41 dBm (ff_cold) | -1.35 dBm | -1.09 dBm (ss_hot) | model |
-| IIP3, two tones | | -0.85 dBm (tt) | -0.85 dBm | -0.75 dBm (ss_cold) | extracted, records at tt and ss_cold |
-| Input 1 dB compression | | -8.2 dBm (ss_cold) | -6.5 dBm | -6.5 dBm (tt) | extracted, records at tt and ss_cold |
-| Power at tt | at most 10 mW | | 8.10 mW | | extracted, power |
-| Stability, least mu from 0.1 to 20 GHz | at least 1 | 1.33 (ss_cold) | 1.40 | 1.49 (ff_cold) | extracted, stability |
-| Model gain against transistors | at most 1 dB | 0.19 dB (tt) | 0.19 dB | 0.21 dB (ff_cold) | model and extracted |
-| Model NF against transistors | at most 0.5 dB | 0.15 dB (ff_cold) | 0.20 dB | 0.25 dB (ss_hot) | model and extracted |
+| Gain 2·Vout/Vemf at 2.44 GHz | at least 11 dB | 12.67 dB (ff_hot) | 13.26 dB | 13.26 dB (tt) | extracted, ac |
+| Gain step, HG minus HL | 5.5 to 6.5 dB | 5.78 dB (ss_hot) | 6.10 dB | 6.45 dB (ff_cold) | extracted, ac |
+| Gain step over mismatch | 5.5 to 6.5 dB | 6.00 dB | | 6.24 dB | extracted, ac, 20 samples |
+| Gain, transient after lna_ctrl raises hl | at least 11 dB | 12.67 dB (ff_hot) | 13.25 dB | 13.25 dB (tt) | extracted, mode |
+| Gain 0.5 us after hl changes, against settled | at most 0.5 dB | 0.001 dB (ss_hot, ff_hot) | 0.007 dB | 0.027 dB (ss_cold) | extracted, mode |
+| S11, 2.40 to 2.48 GHz | at most -10 dB | -20.9 dB (tt) | -20.9 dB | -16.4 dB (ff_cold) | extracted, ac |
+| Noise figure at 2.44 GHz | at most 8 dB | 3.62 dB (ff_cold) | 4.70 dB | 5.91 dB (ss_hot) | extracted, noise |
+| IIP3, two tones | at least -5 dBm (goal -3 dBm) | -3.59 dBm (ff_cold) | -2.40 dBm | -1.97 dBm (ss_cold) | model |
+| IIP3, two tones | | -2.16 dBm (tt) | -2.16 dBm | -0.85 dBm (ss_cold) | extracted, records at tt and ss_cold |
+| Input 1 dB compression | | -8.6 dBm (ss_cold) | -8.4 dBm | -8.4 dBm (tt) | extracted, records at tt and ss_cold |
+| Power at tt | at most 10 mW | | 9.57 mW | | extracted, power |
+| Stability, least mu from 0.1 to 20 GHz | at least 1 | 1.35 (ss_hot) | 1.42 | 1.52 (ff_cold) | extracted, stability |
+| Model gain against transistors | at most 1 dB | 0.19 dB (tt) | 0.19 dB | 0.20 dB (ss_cold) | model and extracted |
+| Model NF against transistors | at most 0.5 dB | 0.15 dB (ff_cold) | 0.20 dB | 0.24 dB (ss_hot) | model and extracted |
+
+At each corner:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| S12 at 2.44 GHz | -63.0 dB | -63.3 dB | -63.1 dB | -65.5 dB | -62.7 dB | extracted, stability |
+| NF at 2.40 GHz | 4.64 dB | 4.35 dB | 5.81 dB | 3.59 dB | 4.94 dB | extracted, noise |
+| NF at 2.44 GHz | 4.70 dB | 4.44 dB | 5.91 dB | 3.62 dB | 4.98 dB | extracted, noise |
+| NF at 2.48 GHz | 4.77 dB | 4.55 dB | 6.03 dB | 3.66 dB | 5.02 dB | extracted, noise |
+| IIP3, two tones | -2.40 dBm | -1.97 dBm | -2.00 dBm | -3.59 dBm | -2.37 dBm | model |
+| Input 1 dB compression | -10.9 dBm | -11.5 dBm | -11.3 dBm | -11.9 dBm | -11.2 dBm | model |
+| Output impedance at 2.44 GHz | 31.0 + j3.9 ohm | 36.8 + j4.2 ohm | 39.1 + j4.1 ohm | 23.0 + j2.8 ohm | 29.5 + j2.7 ohm | extracted, stability |
+| out, DC level | 0.923 V | 0.786 V | 0.817 V | 1.052 V | 0.900 V | extracted, stability |
+| Supply current, core and Ld | 5.32 mA | 3.85 mA | 4.98 mA | 5.57 mA | 6.75 mA | extracted, power |
+| Power | 9.57 mW | 6.59 mW | 8.52 mW | 10.53 mW | 11.55 mW | extracted, power |
 
 Every limit in HL, the HG IIP3 margin of -8.5 dBm, the model's NF agreement, gm1 times RS and
-the bias loop are rows of the project's own. The S11 stretch row is met at every corner. The
-NF stretch row is missed at ss_hot, the HL IIP3 goal is missed at ss_cold (-3.93 dBm) and
-ff_cold (-4.41 dBm), and the gain stays above the 14 dB top of the spread goal at every corner,
-which the spread row allows. The model reads the HL IIP3 3.2 dB under the transistors at
-ss_cold, on the safe side, so the goal's misses are the model's. The compression points are
-the transistors', from records at tt and ss_cold only.
+the bias loop are rows of the project's own. The power rows judge tt only, as the
+specification's row does. A supply must be sized for the worst corner: 5.83 mA in HG and
+6.75 mA in HL at ff_hot, where HL draws 11.55 mW, and HL also draws more than 10 mW at
+ff_cold. Both stretch rows of the specification are met at every corner: S11 at -16.8 dB
+at worst (ss_cold) and the noise figure at 3.42 dB at worst (ss_hot, 3.50 dB at 2.48 GHz). The
+HL IIP3 goal of -3 dBm is missed by the model at ff_cold only (-3.59 dBm). The gain stays
+above the 14 dB top of the spread goal at every corner, which the spread row allows.
+
+S12 is the reverse transmission from out to the 50 ohm source through the board, with the
+mixer's 150 fF at out and each port coupled through 1 nF, referred to 50 ohm at both ports.
+The output impedance is out's own, with the input terminated in the 50 ohm source, the
+mixer's capacitance and the port's coupling taken out. out's DC level is the follower's
+output at the operating point, for a mixer coupled to it directly.
+
+The model's compression points come from M1's and the follower's cubics, each held where it
+turns over, and the follower's cut-off at its sink current. Where the transistors were run
+(`make linearity`) the model reads under them: in HG by 1.8 dB at tt and 0.4 dB at ss_cold, in
+HL by 2.5 dB at tt and 2.9 dB at ss_cold. Its IIP3 is within 0.25 dB of the transistors' in HG
+at tt, ss_cold and ff_cold, and under them in HL, by 0.2 dB at tt and 1.1 dB at ss_cold.
+
+### Noise
+
+Each group's share of F - 1 at 2.44 GHz in HG, referred to the 50 ohm source at 290 K
+(`make noise-budget`, on the extracted core, at tt and ss_hot):
+
+| Group | tt | ss_hot |
+|---|---|---|
+| M1, the input device | 0.260 | 0.417 |
+| Lg, the gate coil | 0.254 | 0.303 |
+| M2, the cascode | 0.066 | 0.127 |
+| RQ, the tank's damping resistor | 0.070 | 0.094 |
+| MSF, the follower | 0.052 | 0.101 |
+| RG, M1's gate fingers | 0.036 | 0.043 |
+| RB, the gate bias resistor | 0.029 | 0.035 |
+| Ld, the load coil | 0.027 | 0.042 |
+| MSK, the follower's sink | 0.013 | 0.021 |
+| Ls, the source coil | 0.013 | 0.015 |
+| MD and the rest | 0.001 | 0.001 |
+| F - 1 | 0.819 | 1.197 |
+| NF | 2.60 dB | 3.42 dB |
 
 ## Curves
 
@@ -274,18 +337,21 @@ swing moves the split as it does in the circuit. OpenVAF compiles it (`make all`
 `build/model/ilmatch.osdi`), and ngspice loads it with `osdi` and instantiates it as an N
 device:
 
-    .model lna ilmatch g1=31.4m g2=0.157 g3=0.182 ...
+    .model lna ilmatch g1=35.4m g2=0.151 g3=0.0767 ...
     nlna rf out 0 lna
 
 Its parameters at a corner are written by the model bench (`benches/model.py`) into
 `parameters.txt` (HG) and `parameters_hl.txt` (HL) in its run folder. The fit and its
 agreement with the transistors are in the design notes, under "Verilog-A model" and "The model
-in HL". The model has no hard limit at its output, so its compression point is not a design
-figure: the datasheet quotes the transistors' instead.
+in HL". The parameters of the example line are those of tt in HG from the run named under
+Electrical characteristics.
 
 ## Layout
 
 ![Layout of ilmatch_core](layout.png)
 
 The core measures 158 x 139.4 um. `signoff run signoff/ilmatch_core.toml` finds no DRC error
-in KLayout or Magic and matches its 73 devices and 7 ports in LVS.
+in KLayout or Magic and matches its 81 kit devices (56 once netgen merges parallel devices) and
+its 8 ports in LVS. M1 is two rows of 48 gate fingers of 2.5 um that share a middle gate bar,
+so every finger is contacted at both ends (RG 1.72 ohm), and the power-down switches and en's
+inverter sit in one row under the bias mirror.
