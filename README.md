@@ -140,11 +140,12 @@ Rows of our own judge HL, and one holds HG's IIP3 with margin, in the same run:
 | model gain against transistors | model_gain_hl | at most 1 dB | 0.08 dB | 0.08 dB (tt) | 0.19 dB | 0.20 dB (ss_cold) |
 | model NF against transistors | model_nf, model_nf_hl | at most 0.5 dB | 0.18 dB | 0.24 dB (ss_hot) | 0.20 dB | 0.24 dB (ss_hot) |
 
-The HL goal of -3 dBm on the model's IIP3 (a stretch row) is missed at ss_cold (-3.93 dBm)
-and ff_cold (-4.41 dBm). The transistors' own two-tone in HL (`make linearity`, extracted)
-reads -0.85 dBm at tt and -0.75 dBm at ss_cold, so the HL model errs on the safe side, by
-0.5 and 3.2 dB. The design notes say why. In HG the transistors read -4.33 and -7.49 dBm,
-within 0.1 dB of the model.
+The HL goal of -3 dBm on the model's IIP3 (a stretch row, printed, gating nothing) is missed
+at ff_cold only (-3.59 dBm). The transistors' own two-tone in HL (extracted; `make linearity`
+at tt and ss_cold, and one `signoff sim benches/records.toml two_tone_hl --corner ff_cold`
+run) reads -2.16 dBm at tt, -0.85 dBm at ss_cold and -3.76 dBm at ff_cold, so the miss at
+ff_cold is the amplifier's and not only the model's. In HG the transistors read -5.81, -8.17
+and -4.65 dBm at tt, ss_cold and ff_cold, within 0.2 dB of the model.
 
 Other rows of our own in the same run:
 

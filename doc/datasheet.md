@@ -272,7 +272,10 @@ specification's row does. A supply must be sized for the worst corner: 5.83 mA i
 6.75 mA in HL at ff_hot, where HL draws 11.55 mW, and HL also draws more than 10 mW at
 ff_cold. Both stretch rows of the specification are met at every corner: S11 at -16.8 dB
 at worst (ss_cold) and the noise figure at 3.42 dB at worst (ss_hot, 3.50 dB at 2.48 GHz). The
-HL IIP3 goal of -3 dBm is missed by the model at ff_cold only (-3.59 dBm). The gain stays
+HL IIP3 goal of -3 dBm is missed at ff_cold, by the model (-3.59 dBm) and by the
+transistors' own two-tone (-3.76 dBm, extracted, one `signoff sim benches/records.toml
+two_tone_hl --corner ff_cold` run beside `make linearity`); it is met at the other four
+corners. A stretch row is printed and gates nothing. The gain stays
 above the 14 dB top of the spread goal at every corner, which the spread row allows.
 
 S12 is the reverse transmission from out to the 50 ohm source through the board, with the
@@ -285,7 +288,8 @@ The model's compression points come from M1's and the follower's cubics, each he
 turns over, and the follower's cut-off at its sink current. Where the transistors were run
 (`make linearity`) the model reads under them: in HG by 1.8 dB at tt and 0.4 dB at ss_cold, in
 HL by 2.5 dB at tt and 2.9 dB at ss_cold. Its IIP3 is within 0.25 dB of the transistors' in HG
-at tt, ss_cold and ff_cold, and under them in HL, by 0.2 dB at tt and 1.1 dB at ss_cold.
+at tt, ss_cold and ff_cold. In HL it reads under them by 0.2 dB at tt and 1.1 dB at ss_cold,
+and 0.17 dB above them at ff_cold, the one HL corner where the model errs on the unsafe side.
 
 ### Noise
 

@@ -1184,6 +1184,37 @@ gm1_rs reads 0.890 of tt at ss with low passives and 1.081 at ff with high passi
 0.943 and 1.062 before. We have not found why the spread at the crossings widened, and the
 item stays in `signoff/pending`.
 
+### Linearity after the noise work
+
+`make linearity` on the extracted core of this build (M1 in 2.5 um fingers, RS two thirds of a
+unit). The runs were split over two clones, bench by bench, with the commands that
+`make linearity` runs; the HL two-tone at ff_cold is one more run of the same bench
+(`signoff sim benches/records.toml two_tone_hl --corner ff_cold`). Figures in dBm; the
+table under "Linearity records in both modes" is of the build before the noise work.
+
+| Corner | IIP3 HG, model | IIP3 HG, transistors | IIP3 HL, model | IIP3 HL, transistors | P1dB HG, model | P1dB HG, transistors | P1dB HL, model | P1dB HL, transistors |
+|---|---|---|---|---|---|---|---|---|
+| tt | -6.00 | -5.81 | -2.40 | -2.16 | -17.48 | -15.70 | -10.94 | -8.42 |
+| ss_cold | -8.06 | -8.17 | -1.97 | -0.85 | -18.51 | -18.09 | -11.53 | -8.61 |
+| ss_hot | -8.43 | not run | -2.00 | not run | -17.73 | not run | -11.25 | not run |
+| ff_cold | -4.82 | -4.65 | -3.59 | -3.76 | -17.50 | not run | -11.86 | not run |
+| ff_hot | -4.96 | not run | -2.37 | not run | -16.76 | not run | -11.17 | not run |
+
+- The larger gm1 costs HG linearity: the transistors read -8.17 dBm at ss_cold against -7.49
+  before, still 0.33 dB over our own margin of -8.5 dBm and 1.8 dB over the specification's
+  -10 dBm. The model's worst corner is now ss_hot (-8.43 dBm), which no transistor run covers.
+- In HG the model is within 0.2 dB of the transistors at the three corners run. In HL it reads
+  under them at tt and ss_cold (0.24 and 1.12 dB) and 0.17 dB above them at ff_cold.
+- The HL goal of -3 dBm (a stretch row) is missed at ff_cold by the model and by the
+  transistors alike, -3.59 and -3.76 dBm, so the miss is the amplifier's. ff_cold was the
+  model's worst HL corner before the noise work as well (-4.41 dBm); why it is has not been
+  traced on the transistors.
+- The datasheet quotes the model's P1dB at every corner beside the transistors' where they
+  were run. The model's compression comes from M1's and the follower's cubics, each held where
+  it turns over, and the follower's cut-off at its sink current. It reads under the
+  transistors', on the safe side, by 1.8 and 0.4 dB in HG and 2.5 and 2.9 dB in HL at tt and
+  ss_cold.
+
 ### Failures met in the noise work
 
 - **gm1_rs out of its window at ss_cold.** The first step kept the core at L 2 and put a string
