@@ -553,25 +553,6 @@ def test_mode_hl_that_never_falls_is_an_error(tmp_path):
         measure.bench_mode(folder)
 
 
-@pytest.mark.parametrize("column", ["v_ready", "v_vdig", "i_vdig", "v_rst", "v_en", "v_enable"])
-def test_mode_missing_column_is_an_error(tmp_path, column):
-    folder = mode_record(tmp_path / "mode.txt", drop=column)
-    with pytest.raises(measure.TableError):
-        measure.bench_mode(folder)
-    result = run_command(folder, "mode")
-    assert result.returncode != 0 and result.stdout == ""
-
-
-def test_mode_garbled_or_missing_table_is_an_error(tmp_path):
-    with pytest.raises(measure.TableError):
-        measure.bench_mode(str(tmp_path))
-    folder = bench_folder(tmp_path, mode="mode_garbled.txt")
-    with pytest.raises(measure.TableError):
-        measure.bench_mode(folder)
-    result = run_command(folder, "mode")
-    assert result.returncode != 0 and result.stdout == ""
-
-
 def test_mode_command_prints_ready_ok(tmp_path):
     result = run_command(mode_record(tmp_path / "mode.txt"), "mode")
     assert result.returncode == 0
@@ -668,23 +649,6 @@ def test_wake_en_that_never_rises_again_is_an_error(tmp_path):
         measure.bench_wake(folder)
 
 
-@pytest.mark.parametrize("column", ["v_en", "i_supply", "i_m1"])
-def test_wake_missing_column_is_an_error(tmp_path, column):
-    folder = wake_record(tmp_path / "wake.txt", drop=column)
-    with pytest.raises(measure.TableError):
-        measure.bench_wake(folder)
-    result = run_command(folder, "wake")
-    assert result.returncode != 0 and result.stdout == ""
-
-
-def test_wake_garbled_or_missing_table_is_an_error(tmp_path):
-    with pytest.raises(measure.TableError):
-        measure.bench_wake(str(tmp_path))
-    folder = bench_folder(tmp_path, wake="mode_garbled.txt")
-    with pytest.raises(measure.TableError):
-        measure.bench_wake(folder)
-
-
 def test_wake_command_prints_its_figures(tmp_path):
     result = run_command(wake_record(tmp_path / "wake.txt"), "wake")
     assert result.returncode == 0
@@ -765,6 +729,31 @@ def run_command(folder, bench):
     script = os.path.join(HERE, "..", "benches", "measure.py")
     return subprocess.run([sys.executable, script, bench], env=environment,
                           capture_output=True, text=True)
+
+
+# RECORDS OF THE MODE AND WAKE BENCHES
+
+@pytest.mark.parametrize("bench, record, column",
+                         [("mode", mode_record, column) for column in
+                          ["v_ready", "v_vdig", "i_vdig", "v_rst", "v_en", "v_enable"]]
+                         + [("wake", wake_record, column) for column in ["v_en", "i_supply", "i_m1"]])
+def test_digital_record_missing_column_is_an_error(tmp_path, bench, record, column):
+    folder = record(tmp_path / f"{bench}.txt", drop=column)
+    with pytest.raises(measure.TableError):
+        measure.BENCHES[bench](folder)
+    result = run_command(folder, bench)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+@pytest.mark.parametrize("bench", ["mode", "wake"])
+def test_digital_record_garbled_or_missing_table_is_an_error(tmp_path, bench):
+    with pytest.raises(measure.TableError):
+        measure.BENCHES[bench](str(tmp_path))
+    folder = bench_folder(tmp_path, **{bench: "mode_garbled.txt"})
+    with pytest.raises(measure.TableError):
+        measure.BENCHES[bench](folder)
+    result = run_command(folder, bench)
+    assert result.returncode != 0 and result.stdout == ""
 
 
 def test_command_prints_the_figure(tmp_path):
