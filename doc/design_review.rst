@@ -7,7 +7,8 @@ carries every fix, and no limit of the specification was eased. The last column 
 test or run that covers the finding now, and what is still to come. Rows R12 to R17 come from
 a second review of the bias after the first build had been measured at every corner, rows
 R18 to R21 from a third review of the two modes and their control block, and rows R22 to R25
-from a fourth review of the noise at the hot corners, the power-down and the macro.
+from a fourth review of the noise at the hot corners, the power-down and the macro, and row
+R26 from the largest RF input.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +250,9 @@ from a fourth review of the noise at the hot corners, the power-down and the mac
      - Not covered yet. It comes with the macro, whose extracted netlist that row will judge.
        Today lna_ctrl's clock is not gated, and the core's own off current (off_current, at
        most 0.06 uA over the corners) leaves vdig out.
+   * - R26
+     - Above a mode's input P1dB the swing at drn can take M2's drain-source voltage past
+       1.95 V, and the documents bounded no input.
+     - moderate
+     - The operating conditions bound the input at that point.
+     - Not covered, no bench reads the device voltages.

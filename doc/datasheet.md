@@ -9,10 +9,10 @@ drives the mixer's 150 fF input. The gate, source and load coils are off the cor
 draws leakage only, and it wakes within 2 us of en rising.
 
 The pin `hl` selects one of two modes. High gain (HG, hl = 0) is the mode of the
-specification's rows. High linearity (HL, hl = 1) is for strong blockers: a dump cascode MD
-shares the cascode node with M2 and takes about half of M1's signal current to vdd, so the gain
-steps down by about 6 dB after M1, and a second sink raises the follower's current. The input
-match and gm1 stay where they are.
+specification's rows. High linearity (HL, hl = 1) is for strong blockers up to its input 1 dB
+compression point: a dump cascode MD shares the cascode node with M2 and takes about half of
+M1's signal current to vdd, so the gain steps down by about 6 dB after M1, and a second sink
+raises the follower's current. The input match and gm1 stay where they are.
 
 ## Block diagram
 
@@ -58,6 +58,10 @@ give. It is placed on the board netlist in series at rfin.
 | hl, high (HL) | 0.9·vdig | | vdig (1.71 to 1.89 V) |
 | en, low (off) | 0 | | 0.1·vdig |
 | en, high (on) | 0.9·vdig | | vdig (1.71 to 1.89 V) |
+| RF input power | | | the mode's input 1 dB compression point (Electrical characteristics) |
+
+Above that level the swing at drn can take M2's drain-source voltage past 1.95 V, the operating
+limit of the 1.8 V devices, so a stronger input is outside the operating conditions.
 
 The five corners are tt (1.80 V, 27 C), ss_cold and ss_hot (slow transistors, high resistors
 and MIM, 1.71 V, -40 and 85 C), ff_cold (fast, low passives, 1.89 V, -40 C) and ff_hot (fast,
