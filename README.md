@@ -15,7 +15,8 @@ It has two modes, chosen by the pin `hl`, driven at the levels of the digital ra
 is the mode in which every row of the specification is judged. High linearity (HL, hl = 1) is
 for strong blockers up to its input 1 dB compression point: a dump cascode MD takes about half
 of M1's signal current to vdd, so the gain steps down by 6 dB after M1 while the match and gm1
-stay put, and a second sink boosts the follower's current. The step is a ratio of device widths, so it holds over the corners.
+stay put, and a second sink boosts the follower's current. The step is a ratio of device
+widths, so it holds over the corners.
 
 An integrator places `ilmatch_core` with its three coils and the control block `lna_ctrl`
 (`rtl/lna_ctrl.sv`) on the radio's 16 MHz clock and digital rail. The radio raises `hl_req`
